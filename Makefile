@@ -1,0 +1,53 @@
+# toprung
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CORNER ?= tt
+BENCHES := function linearity trim drift psrr settling power stability startup
+CONFIGS := $(wildcard signoff/*.toml)
+GENERATED := cells/trim_string.sp benches/function.sp benches/linearity.sp
+
+.PHONY: setup build run test pytest signoff tables clean
+
+# set up the Python environment
+setup: $(BIN)/pytest
+
+$(BIN)/pytest: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# regenerate the netlists that scripts write, and fail if they differ from the committed ones
+build:
+	$(PYTHON) scripts/gen_trim_string.py
+	$(PYTHON) scripts/gen_code_benches.py
+	git diff --exit-code -- $(GENERATED)
+
+# run every bench on the whole DAC at one corner (default tt) and print its figures
+run: setup build
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at $(CORNER)"; \
+		PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/toprung.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# the tests, then the whole sign-off on each configuration
+test: setup build pytest signoff
+
+pytest:
+	$(BIN)/python -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "== signoff run $$config"; \
+		PATH=$(CURDIR)/$(BIN):$$PATH signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# sizing tables from the kit's models
+tables:
+	$(PYTHON) scripts/sweep_tables.py
+
+clean:
+	rm -rf build $(VENV)

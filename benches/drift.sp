@@ -1,0 +1,50 @@
+* toprung full-scale drift over temperature
+
+.include ../cells/toprung_dac.sp
+.include dut.inc
+.include code_dc.inc
+XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac
+VRAMP vramp 0 0
+VPD pds 0 0
+
+.include trim.inc
+
+.control
+set trimmed = $trim_code
+alter vcode dc = 255
+
+* at the trimmed code (-1 below), then with the trim forced to 0, 31 and 63, step through
+* temperature from 27 C; each point is a full operating point, so the list is kept short
+foreach forced -1 0 31 63
+  set applied = $forced
+  if $forced < 0
+    set applied = $trimmed
+  end
+  foreach bit 0 1 2 3 4 5
+    let level = $corner_vdd * (floor($applied / 2^$bit) - 2 * floor($applied / 2^($bit + 1)))
+    alter vt$bit dc = $&level
+  end
+  set worst = 0
+  foreach celsius 27 -40 -20 0 50 75 100 125
+    option temp = $celsius
+    op
+    if $celsius = 27
+      let reference = v(out)
+      set out_27 = "$&reference"
+    end
+    let change = 100 * (v(out) / $out_27 - 1)
+    if abs(change) > abs($worst)
+      set worst = "$&change"
+    end
+  end
+  if $forced < 0
+    echo "fs_drift_pct = $worst"
+    let fs_27 = 256 / 255 * $out_27
+    echo "fs_27_v = $&fs_27"
+  else
+    echo "fs_drift_pct_trim$forced = $worst"
+  end
+end
+option temp = $corner_temp
+.endc
+.end

@@ -1,0 +1,148 @@
+* out_amp loop testbench
+.include ../cells/out_gain.sp
+.include ../cells/out_amp.sp
+
+* supplies, power-down and bias
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VPD PDSRC VSS DC 0 PWL(0 0 6u 0 6.001u {vdd})
+RPD PDSRC PD 1k
+IBIAS IB VSS 5u
+
+* ladder stand-in: code 0 for 2 us, 255, 0, then 128
+VLAD LADSRC VSS DC 0 PWL(0 0 2u 0 2.001u 0.59766 3.5u 0.59766 3.501u 0 5u 0 5.001u 0.3)
+XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
+
+* dividers, INP = LAD / 3 and FB = OUT / 6
+XGAIN LAD INP OUT FB VSS out_gain
+
+* amplifier with the loop broken at its output
+XAMP VDD VSS PD IB INP FB OUTA out_amp
+VINJ OUT OUTA DC 0 AC 0
+
+* rated load
+RLOAD OUT VSS 10k
+CLOAD OUT VSS 10p
+
+.control
+set noaskquit
+
+* transfer at codes 0, 4, 8, 16, 128 and 255
+alter vlad dc = 0
+op
+set out0 = "$&v(out)"
+alter vlad dc = 0.0093750
+op
+set out4 = "$&v(out)"
+alter vlad dc = 0.0187500
+op
+set out8 = "$&v(out)"
+alter vlad dc = 0.0375000
+op
+set out16 = "$&v(out)"
+alter vlad dc = 0.3
+op
+set out128 = "$&v(out)"
+alter vlad dc = 0.5976563
+op
+set out255 = "$&v(out)"
+set tail255 = "$&v(xamp.tail)"
+set vddop = "$&v(vdd)"
+set tailsat = "$&@m.xamp.xmt.msky130_fd_pr__pfet_01v8[vdsat]"
+set pullsat = "$&@m.xamp.xmp7.msky130_fd_pr__pfet_01v8[vdsat]"
+
+* report the transfer against the line through codes 128 and 255
+let slope = ($out255 - $out128) / (0.1992188 - 0.1)
+let line8 = $out128 + slope * (0.00625 - 0.1)
+let mv = 1000 * $out0
+echo "out_code0_mv = $&mv"
+let mv = 1000 * $out4
+echo "out_code4_mv = $&mv"
+let mv = 1000 * $out8
+echo "out_code8_mv = $&mv"
+let mv = 1000 * $out16
+echo "out_code16_mv = $&mv"
+echo "out_code128_v = $out128"
+echo "out_code255_v = $out255"
+let mv = 1000 * ($out8 - line8)
+echo "out_code8_error_mv = $&mv"
+let mv = 1000 * (($out8 - 6 * 0.00625) - ($out128 - 6 * 0.1))
+echo "out_code8_offset_error_mv = $&mv"
+let mv = 1000 * ($out128 - 6 * 0.1)
+echo "out_offset_mid_mv = $&mv"
+let mv = 1000 * ($vddop - $tail255 - abs($tailsat))
+echo "tail_headroom_mv = $&mv"
+let mv = 1000 * ($vddop - $out255 - abs($pullsat))
+echo "pullup_margin_mv = $&mv"
+
+* loop gain at codes 8, 128 and 255, broken at the amplifier output
+alter vinj ac = 1
+set pmmin = 180
+set fcmin = 1e12
+foreach lad 0.0187500 0.3 0.5976563
+  alter vlad dc = $lad
+  ac dec 40 1k 1g
+  let loop = -v(outa) / v(out)
+  let loopdb = db(loop)
+  let loopph = 180 / pi * cph(loop)
+  meas ac fcross when loopdb=0 fall=1
+  meas ac phcross find loopph at=fcross
+  let pm = 180 + phcross
+  let fmhz = fcross / 1e6
+  echo "loop at ladder $lad V: crossover $&fmhz MHz, margin $&pm deg"
+  if pm < $pmmin
+    set pmmin = "$&pm"
+  end
+  if fmhz < $fcmin
+    set fcmin = "$&fmhz"
+  end
+end
+echo "pm_deg = $pmmin"
+echo "crossover_mhz = $fcmin"
+alter vinj ac = 0
+
+* steps 0 to 255 and back, then code 128 and power-down
+tran 0.5n 7u
+
+* slew between 20 and 80 % of full scale
+meas tran vhigh avg v(out) from=3.3u to=3.5u
+meas tran vlow avg v(out) from=4.8u to=5u
+meas tran trise20 when v(out)=0.24 rise=1 from=2u
+meas tran trise80 when v(out)=0.96 rise=1 from=2u
+meas tran tfall80 when v(out)=0.96 fall=1 from=3.5u
+meas tran tfall20 when v(out)=0.24 fall=1 from=3.5u
+let slewup = 0.72 / (trise80 - trise20) / 1e6
+let slewdown = 0.72 / (tfall20 - tfall80) / 1e6
+echo "slew_up_v_per_us = $&slewup"
+echo "slew_down_v_per_us = $&slewdown"
+
+* settle to within 0.5 LSB (2.34 mV) of the level held at the end of each step
+let errhigh = abs(v(out) - vhigh)
+let errlow = abs(v(out) - vlow)
+meas tran tsetrise when errhigh=2.34m cross=last from=2u to=3.5u
+meas tran tsetfall when errlow=2.34m cross=last from=3.5u to=5u
+let setrise = (tsetrise - 2u) * 1e9
+let setfall = (tsetfall - 3.5u) * 1e9
+echo "settle_rise_ns = $&setrise"
+echo "settle_fall_ns = $&setfall"
+
+* supply current at codes 255 and 128, and in power-down
+meas tran idd255 avg i(vdd) from=3.3u to=3.5u
+meas tran idd128 avg i(vdd) from=5.8u to=6u
+meas tran iddoff avg i(vdd) from=6.8u to=7u
+meas tran outoff find v(out) at=7u
+let ua = -1e6 * idd128
+echo "idd_code128_ua = $&ua"
+let ua = -1e6 * idd255
+echo "idd_code255_ua = $&ua"
+let ua = -1e6 * iddoff
+echo "idd_pd_ua = $&ua"
+let mv = 1000 * outoff
+echo "out_pd_mv = $&mv"
+
+* output swing with INP forced high
+alter vlad dc = 0.9
+op
+echo "out_max_v = $&v(out)"
+.endc
+.end

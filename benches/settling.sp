@@ -1,0 +1,26 @@
+* toprung settling from code 0 to 255 and back
+
+.include ../cells/toprung_dac.sp
+.include dut.inc
+XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac
+VRAMP vramp 0 0
+VPD pds 0 0
+
+* code 0 for 2 us, 255 from 2 us, 0 again from 3.5 us, 1 ns edges
+VP0 d0p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+VP1 d1p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+VP2 d2p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+VP3 d3p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+VP4 d4p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+VP5 d5p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+VP6 d6p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+VP7 d7p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+
+.include trim.inc
+
+.control
+save v(out) v(xdut.vref)
+tran 1n 5u
+wrdata settling.txt v(out) v(xdut.vref)
+.endc
+.end

@@ -1,0 +1,67 @@
+* toprung loop gain of both buffers, broken at their outputs
+
+.include ../cells/toprung_dac.sp
+.include dut.inc
+.include code_dc.inc
+
+* the macro's blocks as in toprung_dac, with a break at each op-amp output
+XCORE vdd 0 pd vcore ibref ibout ref_core
+XREFAMP vdd 0 pd ibref vcore tap ra_out ref_amp
+XTRIM vdd 0 vref tap t0 t1 t2 t3 t4 t5 trim_string
+XLADDER vdd 0 vref d0 d1 d2 d3 d4 d5 d6 d7 lad r2r_ladder
+XGAIN lad inp out fb 0 out_gain
+XOUTAMP vdd 0 pd ibout inp fb oa_out out_amp
+CVCORE vcore 0 50f
+CIBREF ibref 0 50f
+CIBOUT ibout 0 100f
+CVREF vref 0 200f
+CLAD lad 0 50f
+COUT out 0 100f
+VRAMP vramp 0 0
+VPD pds 0 0
+
+* injection: series voltage from the amp side to the load side, shunt current into the load side
+VINJR vref ra_out dc 0 ac 0
+IINJR 0 vref dc 0 ac 0
+VINJO out oa_out dc 0 ac 0
+IINJO 0 out dc 0 ac 0
+
+.include trim.inc
+
+.control
+set trimmed = $trim_code
+foreach trim 0 31 63
+  foreach bit 0 1 2 3 4 5
+    let level = $corner_vdd * (floor($trim / 2^$bit) - 2 * floor($trim / 2^($bit + 1)))
+    alter vt$bit dc = $&level
+  end
+  foreach code 0 85 255
+    alter vcode dc = $code
+
+    * reference buffer loop
+    alter vinjr ac = 1
+    ac dec 20 100 1g
+    wrdata loop_ref_t{$trim}_c{$code}_v.txt v(ra_out) v(vref)
+    alter vinjr ac = 0
+    alter iinjr ac = 1
+    ac dec 20 100 1g
+    let from_driver = -i(vinjr)
+    let into_load = from_driver + 1
+    wrdata loop_ref_t{$trim}_c{$code}_i.txt from_driver into_load
+    alter iinjr ac = 0
+
+    * output buffer loop
+    alter vinjo ac = 1
+    ac dec 20 100 1g
+    wrdata loop_out_t{$trim}_c{$code}_v.txt v(oa_out) v(out)
+    alter vinjo ac = 0
+    alter iinjo ac = 1
+    ac dec 20 100 1g
+    let from_driver = -i(vinjo)
+    let into_load = from_driver + 1
+    wrdata loop_out_t{$trim}_c{$code}_i.txt from_driver into_load
+    alter iinjo ac = 0
+  end
+end
+.endc
+.end

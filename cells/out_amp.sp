@@ -1,0 +1,72 @@
+* output buffer op-amp
+.subckt out_amp VDD VSS PD IB INP INN OUT
+
+* power-down inverter
+XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bias diode and voltage references
+* Sized at the minimum IB of 3.75 uA, 3.75e-7 A/um at L 1 keeps vdsat near 0.1 V (tables/mos.csv)
+XMB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMBN NB IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.25e-6 A/um, vdsat 0.08 to 0.13 V
+XMBC VBC IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMNC VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, puts the folding nodes 0.17 to 0.3 V up
+XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VBP 0.2 V at ss_cold, cascode VSG plus 0.25 V
+XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CBIAS VBC VSS 5f $ wire estimate
+
+* input pair and tail
+* Tail 5 x IB, 5e-7 A/um at L 1, vdsat 0.105 V at ss_cold (tables/mos.csv).
+* Headroom at ss_cold, IB 5 uA: 1.62 - 0.20 - 1.160 (pair VSG) - 0.105 = 155 mV, 181 mV at IB 3.75 uA.
+XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7
+* Pair in its own n-well tied to TAIL, gm/ID 13.8 at ss_hot and IB 3.75 uA, 1.2e-7 A/um at L 1 (tables/mos.csv)
+XM1 F1 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+XM2 F2 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+
+* folding sinks and cascodes
+* Each sink is 8 x the NB diode and carries the whole tail current, 1.25e-6 A/um at L 1
+XMS1 F1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XMS2 F2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+* L 1 to hold down the offset from the drain swing at X
+XMC1 D1 VBC F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMC2 X VBC F2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* cascoded mirror load
+* 3e-7 A/um keeps D1 near 0.4 V at ss_cold, so the cascode on the diode side stays saturated
+XML1 P1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
+XML2 P2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
+XMP1 D1 VBP P1 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XMP2 X VBP P2 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2
+CX X VSS 5f $ wire estimate
+
+* Miller and feedback lead capacitors
+XCC X OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, crossover 4.6 MHz at ss_hot and IB 3.75 uA
+* The res_high_po feedback divider carries about 0.1 pF to substrate per unit and costs 25 to 30 deg at crossover.
+* This 0.2 pF lead capacitor across the divider restores the margin, so remove it if out_gain gets its own.
+XCF INN OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* pull-down and its replica
+XMN6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7
+XMN8 R X VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 ad=2.09 as=2.09 pd=15 ps=15 $ N = 3.3
+XMPR R R VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPRB Z R VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pull-up driven by I0 minus the replica current
+* I0 is 3.5 x IB and the pull-up is K = 20 x MPZ, so it reaches about 260 uA at IB 3.75 uA.
+* K / N = 6 sets the quiescent pull-down current near (K I0 - ILOAD) / 7.
+XMNI Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+XMPZ Z Z VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* 4e-6 A/um at L 0.5 gives vdsat 0.20 V at ss_cold (tables/mos.csv)
+XMP7 OUT Z VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
+CZ Z VSS 5f $ wire estimate
+
+* power-down switches
+XMSB IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD D1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSZ Z PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSC VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSO OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends out_amp

@@ -1,0 +1,56 @@
+* resistorless sub-threshold reference
+.subckt ref_core VDD VSS PD VCORE IBREF IBOUT
+
+* invert power-down
+XMI1 PD_B PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2 PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* mirror the core current
+XMP1 NSUB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 2.3 uA, gm/ID 15 and gds/ID 0.012 at L 4, tables/mos.csv
+XMP2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ weak inversion keeps VSD,sat near 0.1 V at ss, 1.62 V
+XMP3 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+XMP4 STACK2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 nf=2 ad=13.9 as=13.9 pd=96.9 ps=96.9 $ 2x, feeds both halves of the output stack
+
+* sub-threshold pair, K = 8
+XM1 NSUB NSUB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 21 at L 1, tables/mos.csv
+XM2 CASC NSUB TRIODE VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=13 as=13 pd=92.6 ps=92.6 $ 8 units of XM1, step n VT ln 8 near 70 mV
+XMC2 PBIAS NBIAS CASC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the XM2 drain, whose DIBL set most of the line sensitivity
+
+* triode device and its gate bias
+XMR TRIODE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I near 2 beta_R^2 / beta_D (n VT ln 8)^2, which goes as mu VT^2
+XMD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 7 at L 8, tables/mos.csv
+* Keep XMR twice as wide as XMD. At equal size a second weak-inversion state at tens of nA
+* survives, because the triode conductance then cannot carry the core current.
+
+* output stack, two regular diodes up and two lvt diodes down
+XMA1 STACK1 STACK1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ gm/ID 23 at L 0.5, tables/mos.csv
+XMA2 STACK2 STACK2 STACK1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6
+XMB2 STACK2 STACK2 LVT_MID VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.5 ad=16.2 as=16.2 pd=113 ps=113 $ gm/ID 25, width sets the PTAT part
+XMB1 LVT_MID LVT_MID VCORE VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.5 ad=16.2 as=16.2 pd=113 ps=113
+XMS VCORE NSUB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ copy of XM1, weak inversion saturates at 0.2 V
+* Tune the temperature slope with the XMB width, which also raises VCORE by about 1 mV
+* per um, and fine-tune it with the XMA length.
+
+* bias sinks for the op-amps
+XMO1 IBREF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=8 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ 2.2x XMD for 5 uA at tt
+XMO2 IBOUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=8 ad=1.33 as=1.33 pd=9.78 ps=9.78
+
+* start-up
+XMU0 PULLUP PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.2 uA pull-up
+XMU1 KICK PD PULLUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMU2 KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular VTH, so a leaky low state at ff, 125 C still kicks
+XMU3 PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4 KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-down clamps
+XMX1 PBIAS PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX2 NSUB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 0.5 keeps hot leakage out of the core
+XMX3 NBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMX4 STACK2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMX5 VCORE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+CPBIAS PBIAS VSS 0.02p $ wire estimate
+CNSUB NSUB VSS 0.02p $ wire estimate
+CNBIAS NBIAS VSS 0.02p $ wire estimate
+CSTACK2 STACK2 VSS 0.02p $ wire estimate
+.ends

@@ -1,0 +1,148 @@
+import numpy
+import pytest
+
+from toprung import measure, post, sequence
+
+LSB = 1.2 / 256
+
+
+def ideal(code, offset=0.0):
+    return offset + LSB * code
+
+
+def test_function_error_finds_the_worst_code_in_either_order():
+    for first, second in ((0.4, -0.7), (-0.7, 0.4)):
+        readings = {code: ideal(code) for code in sequence.FUNCTION.codes}
+        readings[64] += first * LSB
+        readings[192] += second * LSB
+        result = post.function_error(readings)
+        assert result["max_error_lsb"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_function_error_ignores_codes_below_8_and_offset():
+    readings = {code: ideal(code, 0.01) for code in sequence.FUNCTION.codes}
+    readings[0] += 3 * LSB
+    assert post.function_error(readings)["max_error_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_function_error_needs_the_endpoints():
+    readings = {code: ideal(code) for code in sequence.FUNCTION.codes if code != 8}
+    with pytest.raises(measure.MeasureError):
+        post.function_error(readings)
+    readings = {code: ideal(255 - code) for code in sequence.FUNCTION.codes}
+    with pytest.raises(measure.MeasureError):
+        post.function_error(readings)
+
+
+def waveform(steps, value):
+    rows = []
+    for index, code in enumerate(steps.codes):
+        start = index * steps.dwell_s
+        for fraction in (0.1, 0.5, 0.97, 0.99):
+            rows.append([start + fraction * steps.dwell_s, value(code)])
+    return rows
+
+
+def test_staircase_reads_each_dwell():
+    readings = post.staircase(waveform(sequence.FUNCTION, ideal), sequence.FUNCTION)
+    assert readings[128] == pytest.approx(ideal(128))
+    assert set(readings) == set(sequence.FUNCTION.codes)
+
+
+def test_staircase_fails_on_a_short_run():
+    rows = waveform(sequence.FUNCTION, ideal)[:-8]
+    with pytest.raises(measure.MeasureError):
+        post.staircase(rows, sequence.FUNCTION)
+
+
+def write_startup(folder, final, settle_at):
+    (folder / "startup_final.txt").write_text(f" 0.0 {final}\n")
+    lines = []
+    for step in range(1201):
+        time = step * 0.1e-6
+        value = final if time >= settle_at else 0.0
+        if 60e-6 <= time < 70.001e-6 + 2e-6:
+            value = 0.0
+        lines.append(f" {time:.9e} {value:.6f}")
+    (folder / "startup.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_startup_times_both_events(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_startup(tmp_path, 0.6, 12e-6)
+    assert post.main(["startup", "--down", "60e-6", "--release", "70.001e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["ramp_us"]) == pytest.approx(12.0, abs=0.15)
+    assert float(printed["release_us"]) == pytest.approx(2.0, abs=0.15)
+    assert float(printed["time_us"]) == pytest.approx(12.0, abs=0.15)
+
+
+def test_startup_fails_when_the_reference_never_starts(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_startup(tmp_path, 0.0, 0.0)
+    assert post.main(["startup", "--down", "60e-6", "--release", "70.001e-6"]) == 1
+
+
+def test_missing_files_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for command in (["linearity"], ["function"], ["stability"], ["settling", "--rise", "1e-6", "--fall", "2e-6", "--stop", "3e-6"]):
+        assert post.main(command) == 1
+
+
+def frequencies():
+    return [10 ** (2 + index / 25) for index in range(200)]
+
+
+def two_pole(frequency, gain, first, second):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def write_loop(folder, name, gain, first, second, output=300.0, load=5000.0):
+    """Both injections into a driver -A V(load side) behind an output resistance, into a load resistor."""
+    voltage_rows, current_rows = [], []
+    for frequency in frequencies():
+        amplifier = two_pole(frequency, gain, first, second) * (load + output) / load
+        # unknowns: driver side, load side, current from driver to load
+        matrix = numpy.array([[-1, -amplifier, -output], [-1, 1, 0], [0, 1 / load, -1]], dtype=complex)
+        driver, load_side, _ = numpy.linalg.solve(matrix, numpy.array([0, 1, 0], dtype=complex))
+        _, _, from_driver = numpy.linalg.solve(matrix, numpy.array([0, 0, 1], dtype=complex))
+        into_load = from_driver + 1
+        voltage_rows.append(f"{frequency:.6e} {driver.real:.9e} {driver.imag:.9e} {frequency:.6e} {load_side.real:.9e} {load_side.imag:.9e}")
+        current_rows.append(f"{frequency:.6e} {from_driver.real:.9e} {from_driver.imag:.9e} {frequency:.6e} {into_load.real:.9e} {into_load.imag:.9e}")
+    (folder / f"loop_{name}_v.txt").write_text("\n".join(voltage_rows) + "\n")
+    (folder / f"loop_{name}_i.txt").write_text("\n".join(current_rows) + "\n")
+
+
+def test_stability_reports_the_worst_margin(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_loop(tmp_path, "ref_t0_c0", 1e4, 100, 20e6)
+    write_loop(tmp_path, "ref_t63_c0", 1e4, 100, 1e6)
+    write_loop(tmp_path, "out_t0_c0", 1e4, 100, 2e6)
+    assert post.main(["stability"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    near, _ = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 1e6) for frequency in frequencies()])
+    far, _ = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 20e6) for frequency in frequencies()])
+    assert float(printed["ref_pm_deg"]) == pytest.approx(near, abs=0.5)
+    assert float(printed["ref_t0_c0_pm_deg"]) == pytest.approx(far, abs=0.5)
+    assert far - near > 20
+
+
+def test_settling_from_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lines = []
+    for step in range(5001):
+        time = step * 1e-9
+        if time < 2e-6:
+            out = 0.0
+        elif time < 3.5e-6:
+            out = 1.195 * (1 - pow(2.718281828, -(time - 2e-6) / 40e-9))
+        else:
+            out = 1.195 * pow(2.718281828, -(time - 3.5e-6) / 20e-9)
+        vref = 0.6 - (0.05 * pow(2.718281828, -(time - 2e-6) / 10e-9) if time >= 2e-6 else 0.0)
+        lines.append(f"{time:.9e} {out:.9e} {time:.9e} {vref:.9e}")
+    (tmp_path / "settling.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["settling", "--rise", "2e-6", "--fall", "3.5e-6", "--stop", "5e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["rise_ns"]) == pytest.approx(40 * 6.232, rel=0.02)
+    assert float(printed["fall_ns"]) == pytest.approx(20 * 6.232, rel=0.02)
+    assert float(printed["vref_recovery_ns"]) == pytest.approx(10 * 3.753, rel=0.05)

@@ -1,0 +1,1 @@
+"""Measurements and production trim for the toprung DAC."""

@@ -1,0 +1,47 @@
+"""Code sequences of the function and linearity testbenches, shared by their generator and post scripts."""
+
+import dataclasses
+
+
+@dataclasses.dataclass(frozen=True)
+class Sequence:
+    codes: tuple
+    dwell_s: float
+    edge_s: float
+    # the output is read as its mean over this time before each code changes
+    read_s: float
+    step_s: float
+    # gear, because trapezoidal steps of 100 ns ring on this stiff circuit and misread codes by 0.3 LSB
+    method: str = "trap"
+
+    def pwl(self, bit, high="{vdd}"):
+        """PWL points of one input bit through the sequence, with the sequence's edges."""
+
+        def level(code):
+            return high if (code >> bit) & 1 else "0"
+
+        points = [f"0 {level(self.codes[0])}"]
+        for index, (previous, code) in enumerate(zip(self.codes, self.codes[1:]), 1):
+            if (previous >> bit) & 1 != (code >> bit) & 1:
+                start = index * self.dwell_s
+                points += [f"{start:.9g} {level(previous)}", f"{start + self.edge_s:.9g} {level(code)}"]
+        return " ".join(points)
+
+    @property
+    def stop_s(self):
+        return len(self.codes) * self.dwell_s
+
+    def reading_windows(self):
+        """(code, start, end) of each reading."""
+        return [(code, (index + 1) * self.dwell_s - self.read_s, (index + 1) * self.dwell_s) for index, code in enumerate(self.codes)]
+
+
+FUNCTION = Sequence(codes=(0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100),
+                    dwell_s=1.0e-6, edge_s=1.0e-9, read_s=20e-9, step_s=10e-9)
+
+# Every code in turn. ngspice's HSPICE mode solves each point of a .dc sweep from scratch, which costs
+# about a thousand Newton iterations here, so the sweep is a slow staircase in time instead.
+LINEARITY = Sequence(codes=tuple(range(256)), dwell_s=0.5e-6, edge_s=20e-9, read_s=20e-9, step_s=100e-9, method="gear")
+
+# every trim code in turn at code 255, for the trim testbench's readings
+TRIM = Sequence(codes=tuple(range(64)), dwell_s=0.5e-6, edge_s=20e-9, read_s=20e-9, step_s=100e-9, method="gear")
