@@ -24,11 +24,11 @@ build:
 	$(PYTHON) scripts/gen_code_benches.py
 	git diff --exit-code -- $(GENERATED)
 
-# run every bench on the whole DAC at one corner (default tt) and print its figures
+# run every bench on the whole DAC at one corner (default tt), without mismatch, and print its figures
 run: setup build
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
-		PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/toprung.toml $$bench --corner $(CORNER) || exit 1; \
+		PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/toprung.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 # the tests, then the whole sign-off on each configuration

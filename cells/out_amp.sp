@@ -9,11 +9,11 @@ XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * Sized at the minimum IB of 3.75 uA, 3.75e-7 A/um at L 1 keeps vdsat near 0.1 V (tables/mos.csv)
 XMB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMBN NB IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.25e-6 A/um, vdsat 0.08 to 0.13 V
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.31e-6 A/um at L 4, the sinks' reference
 XMBC VBC IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMNC VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, puts the folding nodes 0.17 to 0.3 V up
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VBP 0.2 V at ss_cold, cascode VSG plus 0.25 V
-XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 CBIAS VBC VSS 5f $ wire estimate
 
 * input pair and tail
@@ -25,9 +25,10 @@ XM1 F1 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=10
 XM2 F2 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
 
 * folding sinks and cascodes
-* Each sink is 8 x the NB diode and carries the whole tail current, 1.25e-6 A/um at L 1
-XMS1 F1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-XMS2 F2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+* Each sink is 10 x the NB diode and carries the whole tail current. L 4 at the first cut's W/L, because
+* the sinks' VTH mismatch set most of the output offset: sigma 19 mV at OUT with 20/1, 10.6 mV with 80/4.
+XMS1 F1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+XMS2 F2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=14.5 as=14.5 pd=103 ps=103
 * L 1 to hold down the offset from the drain swing at X
 XMC1 D1 VBC F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC2 X VBC F2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -55,7 +56,7 @@ XMPRB Z R VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 * pull-up driven by I0 minus the replica current
 * I0 is 3.5 x IB and the pull-up is K = 20 x MPZ, so it reaches about 260 uA at IB 3.75 uA.
 * K / N = 6 sets the quiescent pull-down current near (K I0 - ILOAD) / 7.
-XMNI Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+XMNI Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=10.2 as=10.2 pd=72.9 ps=72.9
 XMPZ Z Z VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * 4e-6 A/um at L 0.5 gives vdsat 0.20 V at ss_cold (tables/mos.csv)
 XMP7 OUT Z VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9

@@ -70,10 +70,3 @@ def test_full_scale_counts_the_offset():
 def test_bad_curves_fail(volts):
     with pytest.raises(linearity.LinearityError):
         linearity.analyse(volts)
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "curve.txt"
-    path.write_text("0 0.0\n1 0.0047\n2 garbage\n")
-    with pytest.raises(linearity.LinearityError):
-        linearity.read_column(path)

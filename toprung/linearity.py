@@ -56,21 +56,6 @@ def analyse(volts):
     return Linearity(lsb, dnl, inl, low, offset_v=line[0], full_scale_v=CODES * volts[TOP_CODE] / TOP_CODE)
 
 
-def read_column(path, column=-1):
-    """Read one column of numbers from a text file, skipping nothing: every line must parse."""
-    values = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values.append(float(words[column]))
-            except (ValueError, IndexError) as error:
-                raise LinearityError(f"{path}:{number}: can't read '{line.strip()}'") from error
-    return values
-
-
 def figures(result):
     return {"dnl_max_lsb": result.dnl_max, "inl_max_lsb": result.inl_max, "monotonic": int(result.monotonic),
             "low_code_error_lsb": result.low_code_error_max, "lsb_mv": result.lsb_v * 1e3,

@@ -49,7 +49,7 @@ def linearity_figures(arguments):
 
 
 def ladder_figures(arguments):
-    volts = linearity.read_column(folder() / arguments.file)
+    volts = [row[1] for row in measure.read_table(folder() / arguments.file, 2)]
     emit(linearity.figures(linearity.analyse(volts)))
 
 
@@ -139,31 +139,23 @@ def stability_figures(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("linearity")
-    command.add_argument("--file", default="linearity.txt")
-    command.set_defaults(run=linearity_figures)
-    command = commands.add_parser("ladder")
-    command.add_argument("--file", default="ladder.txt")
-    command.set_defaults(run=ladder_figures)
-    command = commands.add_parser("settling")
-    command.add_argument("--file", default="settling.txt")
-    command.add_argument("--rise", type=float, required=True)
-    command.add_argument("--fall", type=float, required=True)
-    command.add_argument("--stop", type=float, required=True)
-    command.set_defaults(run=settling_figures)
-    command = commands.add_parser("function")
-    command.add_argument("--file", default="function.txt")
-    command.set_defaults(run=function_figures)
-    command = commands.add_parser("startup")
-    command.add_argument("--file", default="startup.txt")
-    command.add_argument("--final", default="startup_final.txt")
-    command.add_argument("--expect", type=float, default=0.6)
-    command.add_argument("--tolerance", type=float, default=0.03)
-    command.add_argument("--down", type=float, required=True)
-    command.add_argument("--release", type=float, required=True)
-    command.set_defaults(run=startup_figures)
-    command = commands.add_parser("stability")
-    command.set_defaults(run=stability_figures)
+
+    def command(name, run, file=None, times=(), **values):
+        sub = commands.add_parser(name)
+        if file:
+            sub.add_argument("--file", default=file)
+        for option in times:
+            sub.add_argument(f"--{option}", type=float, required=True)
+        for option, default in values.items():
+            sub.add_argument(f"--{option}", type=type(default), default=default)
+        sub.set_defaults(run=run)
+
+    command("linearity", linearity_figures, "linearity.txt")
+    command("ladder", ladder_figures, "ladder.txt")
+    command("function", function_figures, "function.txt")
+    command("settling", settling_figures, "settling.txt", times=("rise", "fall", "stop"))
+    command("startup", startup_figures, "startup.txt", times=("down", "release"), final="startup_final.txt", expect=0.6, tolerance=0.03)
+    command("stability", stability_figures)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -48,8 +48,14 @@ The plan asked for 64 geometric taps built from one short device, which cannot b
 
 The taps sit near VCORE, where a pfet_01v8 never conducts, so the tree is NMOS pass gates only instead of transmission gates.
 
-The ladder switches are about 6 Ohm at tt, 0.03% of a 20 kOhm leg, and the termination leg carries an always-on switch of the same size. Systematic DNL of the ladder with out_gain, from an ideal 0.6 V source, is 0.026 LSB and INL 0.014 LSB at tt.
+The first VREF switches (nfet_01v8_lvt, 200 um) left 0.058 LSB of systematic DNL at ss, 1.62 V, 125 C with low resistors, against a budget of 0.05 LSB (ladder_dc bench, mismatch off). At the slow hot corner the lvt switch, with its source at 0.6 V, was 14 Ohm against 10 Ohm for the VSS switch. A 300 um VREF switch makes the two equal there. The same bench then reads 0.044 LSB at that crossing and 0.020 LSB at tt. The termination leg carries an always-on switch of the VSS switch's size.
 
 ## Simulation
 
 ngspice runs the sky130 models in HSPICE compatibility mode (ngbehavior hsa), and in that mode every point of a .dc sweep is solved from scratch. For these high-gain loops each point then falls back to gmin stepping and costs about a thousand Newton iterations, so a 256-point sweep of the whole DAC took 12 minutes. The linearity bench therefore steps through the codes in a transient, 0.5 us a code, which carries each solution to the next. Its readings agree with operating points within 0.005 LSB on codes 0 to 31 at tt, with one reading at code 24 off by 0.017 LSB. Operating points (trim search, drift, the first point of every AC run) still cost about 2 s each.
+
+With trapezoidal integration and 100 ns steps this staircase misread single codes by up to 0.33 LSB against operating points (codes 64 to 127, tt), because the method rings on this stiff circuit. Gear integration with the same steps agrees within 0.004 LSB, so the linearity and trim staircases use it. Trapezoidal integration with 20 ns steps also agrees (0.0095 LSB) but takes longer.
+
+## Mismatch
+
+In the first whole run the output offset at code 0 spread from -39 to +31 mV over the 30 mismatch samples at tt (linearity bench). The out_amp input offset is multiplied by 6, because the input divider of 1/3 and the gain of 6 stand where a plain gain of 2 would multiply it by 2. One sample with -39 mV clipped code 8 at 0 V, so the endpoint line was wrong and its DNL and INL read 1.77 LSB. The folding sinks of out_amp were the main contributor. At the same W/L, 80/4 in place of 20/1 brings the output offset of out_amp alone from 19 to 10.6 mV sigma (24 seeds at tt, offset at code 128). A wider pair or longer loads would bring it to 5 to 8 mV but cost 7 to 25 deg of margin and up to 1.5 us of settling at ff_cold, so they were not taken. The trim takes the offset into full scale, so code 255 is right after trim and the error lands at the bottom codes; linearity prints it as offset_mv and the error of codes 0 to 7 as low_code_error_lsb.
