@@ -11,8 +11,9 @@ class Sequence:
     # the output is read as its mean over this time before each code changes
     read_s: float
     step_s: float
-    # gear, because trapezoidal steps of 100 ns ring on this stiff circuit and misread codes by 0.3 LSB
-    method: str = "trap"
+    # simulator options of the staircase run; gear, because trapezoidal steps of 100 ns ring on this
+    # stiff circuit and misread codes by 0.3 LSB, and a loose trtol, which only thins the time points
+    options: tuple = ()
 
     def pwl(self, bit, high="{vdd}"):
         """PWL points of one input bit through the sequence, with the sequence's edges."""
@@ -41,7 +42,9 @@ FUNCTION = Sequence(codes=(0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 1
 
 # Every code in turn. ngspice's HSPICE mode solves each point of a .dc sweep from scratch, which costs
 # about a thousand Newton iterations here, so the sweep is a slow staircase in time instead.
-LINEARITY = Sequence(codes=tuple(range(256)), dwell_s=0.5e-6, edge_s=20e-9, read_s=20e-9, step_s=100e-9, method="gear")
+# 2 ns edges, because the ladder's gates at ff, -40 C take twice the Newton iterations with 20 ns edges.
+STAIRCASE = (("method", "gear"), ("trtol", 30))
+LINEARITY = Sequence(codes=tuple(range(256)), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)
 
 # every trim code in turn at code 255, for the trim testbench's readings
-TRIM = Sequence(codes=tuple(range(64)), dwell_s=0.5e-6, edge_s=20e-9, read_s=20e-9, step_s=100e-9, method="gear")
+TRIM = Sequence(codes=tuple(range(64)), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)

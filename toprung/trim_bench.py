@@ -72,7 +72,7 @@ def main():
     # solved from scratch in ngspice's HSPICE mode, so the readings are a staircase in time
     steps = sequence.TRIM
     staircase = {bit: f"VT{bit} t{bit}s 0 pwl({steps.pwl(bit, high=f'{TRIM_SUPPLY_V}')})" for bit in range(6)}
-    sweep = "\n".join([f"alter vsup dc = {TRIM_SUPPLY_V}", "option temp = 27", f"option method = {steps.method}",
+    sweep = "\n".join([f"alter vsup dc = {TRIM_SUPPLY_V}", "option temp = 27", *[f"option {name} = {value}" for name, value in steps.options],
                        *[f"alter vp{bit} dc = {TRIM_SUPPLY_V}" for bit in range(8)],
                        "save v(out)", f"tran {steps.step_s:.9g} {steps.stop_s:.9g}", "wrdata trim_readings.txt v(out)"])
     simulate(folder, "readings", circuit(folder, staircase), sweep)

@@ -56,6 +56,8 @@ ngspice runs the sky130 models in HSPICE compatibility mode (ngbehavior hsa), an
 
 With trapezoidal integration and 100 ns steps this staircase misread single codes by up to 0.33 LSB against operating points (codes 64 to 127, tt), because the method rings on this stiff circuit. Gear integration with the same steps agrees within 0.004 LSB, so the linearity and trim staircases use it. Trapezoidal integration with 20 ns steps also agrees (0.0095 LSB) but takes longer.
 
+At ff, 1.98 V, -40 C the staircase took three times as long as at tt, and the first whole run would have needed well over two hours. The ladder's gates there need about 17 Newton iterations a time point with 20 ns input edges and about 10 with 2 ns edges, so the staircases now use 2 ns edges. A trtol of 30 thins the time points between codes. With both, 16 codes take 17 s at ff_cold and 3 s at tt, and codes 64 to 127 still agree with operating points within 0.01 LSB at tt.
+
 ## Mismatch
 
 In the first whole run the output offset at code 0 spread from -39 to +31 mV over the 30 mismatch samples at tt (linearity bench). The out_amp input offset is multiplied by 6, because the input divider of 1/3 and the gain of 6 stand where a plain gain of 2 would multiply it by 2. One sample with -39 mV clipped code 8 at 0 V, so the endpoint line was wrong and its DNL and INL read 1.77 LSB. The folding sinks of out_amp were the main contributor. At the same W/L, 80/4 in place of 20/1 brings the output offset of out_amp alone from 19 to 10.6 mV sigma (24 seeds at tt, offset at code 128). A wider pair or longer loads would bring it to 5 to 8 mV but cost 7 to 25 deg of margin and up to 1.5 us of settling at ff_cold, so they were not taken. The trim takes the offset into full scale, so code 255 is right after trim and the error lands at the bottom codes; linearity prints it as offset_mv and the error of codes 0 to 7 as low_code_error_lsb.
