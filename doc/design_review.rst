@@ -21,79 +21,79 @@ Findings of the first review
      - serious
      - VCORE between 0.20 and 0.25 V, ref_amp gain 2.4 to 3, headroom rule for every pair.
      - ref_amp_loop at ss_cold prints the tail margin; stability and psrr at ss_cold.
-     - F1_RESULT
+     - ref_amp_loop at ss_cold (real trim string and ladder, schematic of the block): tail margin 137 mV against the rule's 50 mV, phase margin 71 deg, VREF line sensitivity 0.084 %/V. Whole-circuit stability and psrr at ss_cold: ss_cold reference loop 64.9 deg and output loop 43.8 deg (below 45, pending), supply rejection 57.1 dB.
    * - 2
      - out_amp input common mode out of range: no pair covers a 0 to 0.6 V input at 1.62 V, -40 C.
      - blocking
      - out_gain divides the ladder voltage by 3 into a PMOS pair and the loop gain is 6.
      - out_amp_loop at ss_cold at codes 8 and 255 prints the pair's tail margin.
-     - F2_RESULT
+     - out_amp_loop at ss_cold: tail margin 160 mV with the input at full scale, pull-up margin 255 mV at code 255.
    * - 3
      - A class-A pull-down loses the bottom codes at ss_hot and ff_hot.
      - serious
      - Class-AB output, and the error at code 8 limited directly to 0.15 LSB.
      - out_amp_loop prints the code-8 error at every corner and at ff, 1.62 V, 125 C; linearity prints the error of codes 0 to 7 at every corner.
-     - F3_RESULT
+     - out_amp_loop, error of code 8 against the line through codes 128 and 255: 0.002 mV at tt, 0.001 at ss_cold, 0.003 at ss_hot, -0.002 at ff_cold, -0.005 at ff_hot and 0.0003 mV at ff, 1.62 V, 125 C, against 0.70 mV; OUT at code 0 is 1.1 mV or less. Whole-circuit error of codes 0 to 7: up to 5.1 LSB with mismatch, because a negative output offset clips the lowest codes at 0 V; codes 8 to 255 keep DNL within 0.148 LSB at every corner.
    * - 4
      - Single-pole settling budget with no overload recovery reaches about 455 ns at ss_hot.
      - serious
      - Two-pole budget, 70 deg design target at ss_hot, recovery from code 0 as its own line.
      - settling at ss_hot and ss_cold after code 0 held 2 us, beside stability at the same corner.
-     - F4_RESULT
+     - Settling: rise 176 ns at ss_hot and 159 ns at ss_cold (211 ns worst, ff_hot) against 400 ns, with output-loop margins of 59.2 and 43.8 deg at the same corners; the 70 deg design target is not met at ss_hot.
    * - 5
      - Switch, routing and VREF bus resistance cost 0.06 to 0.08 LSB of DNL each on the MSB leg.
      - serious
      - At most 0.02% systematic error per element at every corner, VREF sensed at the ladder, one VSS return.
      - ladder_dc with mismatch off at ss_hot, ff_cold and the crossing ss, 125 C, low R.
-     - F5_RESULT
+     - ladder_dc, mismatch off, largest DNL: 0.020 LSB at tt, 0.033 at ss_hot and 0.044 at ss, 1.62 V, 125 C with low R, after the VREF switch went from 200 to 300 um (0.058 LSB at that crossing before, see doc/design-notes.md). ff_cold was 0.017 LSB with the 200 um switch; its rerun with 300 um was stopped after 9 minutes, because each point of that DC sweep falls back to a transient operating point at ff, -40 C.
    * - 6
      - An op-amp bias that follows a sub-threshold exponential moves by 0.05 to 14 times over temperature.
      - blocking
      - The core current is set by a triode MOS driven by the VT ln K step, so it goes as mobility times VT squared.
      - ref_core_dc temperature sweep at ss, tt and ff printing IBREF and IBOUT; settling at ss_cold and power at tt.
-     - F6_RESULT
+     - ref_core_dc: IBREF and IBOUT stay between 4.46 and 6.00 uA (-11% to +20% of 5 uA) over -40 to 125 C at ss, tt and ff and both supply crossings. Settling at ss_cold and power at tt: 159 ns settling at ss_cold and 0.80 mW at tt.
    * - 7
      - Split series resistors carry two heads against one per leg, 0.51 LSB of DNL at the carry.
      - serious
      - Every element is a string of two units; each series R is two strings in parallel (46 units).
      - ladder_dc with mismatch off at tt, ss_hot and ff_cold.
-     - F7_RESULT
+     - As finding 5; the carry codes are not the largest DNL of ladder_dc at any corner run.
    * - 8
      - A0 alone does not set the VREF output resistance, which can reach 34 Ohm at trim code 63.
      - serious
      - Closed-loop output resistance at most 8 Ohm at trim code 63 and ss_hot.
      - ref_amp_loop at ss_hot, trim code 63, ladder codes 0 and 85.
-     - F8_RESULT
+     - ref_amp_loop at ss_hot, trim code 63: 1.7 Ohm at ladder codes 0 and 85; the first runs of the block read 1.0 Ohm at tt and 4.4 Ohm at ff_hot. Codes 127 and 128 were not run separately.
    * - 9
      - Sampling every row 30 times with a separate trim costs about 1500 CPU minutes.
      - serious
      - Mismatch only on the matching rows, trim inside each bench's own ngspice run.
      - Every bench timed once at tt, then one whole run, both recorded in doc/runs.md.
-     - F9_RESULT
+     - Whole run 57 minutes for the sign-off checks on 8 cores (doc/runs.md); linearity takes most of it, and its ff_cold runs several minutes each. The 30-minute aim is not met.
    * - 10
      - A 1.8 V trim hides a supply sensitivity of 20 mV/V at 1.62 V.
      - serious
      - Each bench trims at 1.8 V and 27 C and then moves to its corner; FS supply sensitivity at most 0.8 %/V.
      - The trim bench prints full-scale error at 1.62 and 1.98 V after the 1.8 V trim at every corner.
-     - F10_RESULT
+     - Full-scale error after the 1.8 V trim, 10 samples at each corner: -0.25% to +0.16% at 1.62 V and -0.18% to +0.26% at 1.98 V.
    * - 11
      - VREF has no charge reservoir, and recovery from a 1 pC draw takes about 300 ns.
      - serious
      - VREF back within 1.17 mV within 150 ns at every trim code and corner.
      - settling prints vref_recovery_ns at every corner; ref_amp_loop steps the real ladder from 0 to 255 at trim codes 0 and 63.
-     - F11_RESULT
+     - ref_amp_loop, VREF back within 1.17 mV after a real 0 to 255 step: 144 ns at ss_hot, 71 ns at ff_cold, 106 ns at ss_cold, worst of trim codes 0 and 63. Settling bench, trimmed code: 68 ns at tt, 139 ns at ss_hot, 165 ns at ff_hot (over the 150 ns target), 93 ns at ff_cold and 92 ns at ss_cold.
    * - 12
      - The trim procedure trusts a clipped top, a repeated reading and a sweep read at half scale.
      - serious
      - Step window of 0.3% to 0.7%, clip detection near VDD, two bracketing readings, the lower code only on an exact tie.
      - tests/test_trim.py with the cases in tests/cases/; the trim bench with 10 mismatch samples at every corner.
-     - F12_RESULT
+     - tests/test_trim.py passes all eleven cases, including the four that must fail. Trim bench: -0.18% to +0.24% after trim over 50 samples at five corners, trim codes 16 to 49 chosen.
    * - 13
      - Short tap sections carry heads with no TC, so the gain TC depends on the trim code.
      - serious
      - Every section of the string is the same short device.
      - drift with the trim code forced to 0, 31 and 63 at tt, ss_cold and ff_hot (the bench sweeps -40 to 125 C itself).
-     - F13_RESULT
+     - Drift 0.96% at tt, 0.92% at ss_cold, 0.98% at ff_hot; with the trim code forced to 0, 31 and 63 the drift spread is 0.003%, 0.009% and 0.032% of full scale at those corners, against 0.1%.
    * - 14
      - out_amp loop gain at code 8 is near 1 in the output stage.
      - minor
@@ -115,8 +115,8 @@ Cases of the second review
    * - 1
      - The start-up row passes when the reference never starts, because OUT is timed against its own final value of 0 V.
      - The startup bench times OUT against the trimmed operating point at code 128 and requires that value to lie within 30 mV of 0.600 V. Both the supply ramp and the power-down release must reach it and stay within 0.5 LSB, or the bench fails.
-     - tests/test_post.py holds a dead-reference case that must fail. The own row startup_target holds the target between 0.57 and 0.63 V. C1_RESULT
+     - tests/test_post.py holds a dead-reference case that must fail. The own row startup_target holds the target between 0.57 and 0.63 V. In the whole run the target read 0.600 to 0.606 V at four corners. At ff_cold the operating point failed to converge and its fallback read 0 V, so the bench failed there, as intended for an output that is not near 0.600 V; that corner stands in signoff/pending.
    * - 2
      - Full scale taken from the slope hides an output offset that the gain of 6 multiplies, so the user gets it.
      - Full scale is 256 V(255)/255 in the trim procedure and in the trim and drift benches. Linearity keeps the endpoint line and prints the offset.
-     - The trim bench and the drift bench use the new definition; linearity prints offset_mv. C2_RESULT
+     - The trim bench and the drift bench use the new definition; linearity prints offset_mv. Trimmed full-scale error within ±0.25% at every corner with the offset included; offsets of -24 to +21 mV are printed by linearity.

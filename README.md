@@ -26,9 +26,27 @@ Every block is a hand-written ngspice subcircuit in cells/, except cells/trim_st
 
 ## Results
 
-Every figure below comes from the schematic, with all blocks in transistors, junction areas and estimated wire loads, simulated by `signoff run signoff/toprung.toml` on commit RESULTS_COMMIT (the run recorded in doc/runs.md). Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error; linearity uses the line through codes 8 and 255.
+Every figure below comes from the schematic, with all blocks in transistors, junction areas and estimated wire loads, simulated by `signoff run signoff/toprung.toml` on commit 71eaf7b, the run recorded in doc/runs.md. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error; linearity uses the line through codes 8 and 255.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Function, error of visited codes 8 to 255 (function_tt, function) | at most 1 LSB | 0.020 LSB | ss_hot (0.011 at tt) | met |
+| DNL, codes 8 to 255, 30 samples | at most 0.5 LSB | 0.148 LSB | ss_hot sample 11 | met |
+| Monotonic, 30 samples | 1 | 1 | every sample | met |
+| INL, endpoint line, 30 samples | at most 1.0 LSB (stretch 0.5) | 0.103 LSB | ff_hot sample 23 | met, stretch met |
+| Full-scale error at 27 C after trim, 10 samples | within ±0.5% | +0.243% | ff_cold sample 9 | met |
+| Full-scale error untrimmed (trim code 32), 10 samples | printed | -8.3% to +7.6% | ss and ff | printed |
+| Full-scale drift, -40 to 125 C | within ±2% | 0.98% | ff_hot | met |
+| Supply rejection at code 128, DC | at least 26 dB (stretch 36) | 54.3 dB | ss_hot | met, stretch met |
+| Supply rejection at code 128, 1 MHz | printed | 16.6 dB | ss_hot | printed |
+| Settling 0 to 255, ±0.5 LSB | at most 400 ns | 211 ns | ff_hot | met |
+| Power at code 255 | at most 2 mW | 0.80 mW | tt | met |
+| Reference loop phase margin | at least 45 deg | 63.3 deg at four corners, no value at ff_cold | ff_hot | pending |
+| Output loop phase margin | at least 45 deg | 43.8 deg, no value at ff_cold | ss_cold | pending |
+| Start-up from supply ramp and power-down release | at most 50 us | 10.0 us at four corners, no value at ff_cold | ss_hot | pending |
+| Model full-scale agreement | within ±0.5% | model not built | | pending |
+
+The error of codes 0 to 7 is printed by the linearity bench. With mismatch the output offset at code 0 spreads from -24 to +21 mV, and a negative offset clips the lowest codes at 0 V, so that error reaches 5.1 LSB (see doc/design-notes.md).
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 
@@ -39,7 +57,7 @@ You need the SKY130 kit under $PDK_ROOT, ngspice 45, Python 3.11 and the `signof
 On a fresh machine these two commands do all of the set-up:
 
 ```
-make run      # the whole DAC at typical: every bench at tt, with its figures
+make run      # the whole DAC at typical: every bench at tt without mismatch, with its figures
 make test     # the tests, then signoff run on each configuration in signoff/ (what .ci/run calls)
 ```
 
@@ -56,7 +74,7 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 | tables/ | gm/ID, switch and inverter tables, written by scripts/sweep_tables.py |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurements and the trim procedure, with their cases |
-| doc/ | Design notes and the design review |
+| doc/ | Design notes, the design review and the record of runs |
 
 ## Trim
 

@@ -61,3 +61,9 @@ At ff, 1.98 V, -40 C the staircase took three times as long as at tt, and the fi
 ## Mismatch
 
 In the first whole run the output offset at code 0 spread from -39 to +31 mV over the 30 mismatch samples at tt (linearity bench). The out_amp input offset is multiplied by 6, because the input divider of 1/3 and the gain of 6 stand where a plain gain of 2 would multiply it by 2. One sample with -39 mV clipped code 8 at 0 V, so the endpoint line was wrong and its DNL and INL read 1.77 LSB. The folding sinks of out_amp were the main contributor. At the same W/L, 80/4 in place of 20/1 brings the output offset of out_amp alone from 19 to 10.6 mV sigma (24 seeds at tt, offset at code 128). A wider pair or longer loads would bring it to 5 to 8 mV but cost 7 to 25 deg of margin and up to 1.5 us of settling at ff_cold, so they were not taken. The trim takes the offset into full scale, so code 255 is right after trim and the error lands at the bottom codes; linearity prints it as offset_mv and the error of codes 0 to 7 as low_code_error_lsb.
+
+## Open failures of the whole run
+
+At ff, 1.98 V, -40 C every operating point of the whole macro fails both gmin and source stepping, and so does the ladder alone; ngspice then falls back to a transient operating point. In the stability and start-up benches that fallback lands in the reference's zero-current state, so their rows get no value there, while the transient benches at the same corner (function, linearity, settling) work. The ladder's gates at that corner also need about ten Newton iterations a time point. The cause is not found yet, and the rows stand in signoff/pending.
+
+The output loop has 43.8 deg at ss_cold with the ladder at code 0, where OUT sits at 0 V, the pull-down is near cutoff and the crossover falls below 1 MHz. At codes 85 and 255 the same corner gives 60 deg. The row stands in signoff/pending.

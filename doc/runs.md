@@ -1,0 +1,29 @@
+# Runs
+
+## Whole sign-off run
+
+The figures in the README and in doc/design_review.rst come from one run of `.ci/run` on commit 71eaf7b, in a fresh clone with an empty HOME, on this project's 8-core machine. That run installs its Python packages, runs the tests, and then runs `signoff run signoff/toprung.toml` whole. It took 58 minutes and ended with SIGNOFF FAIL: the reference and output loop margins, the start-up time and its target got no value at ff_cold, where every operating point fails to converge, and the output loop margin was 43.8 deg at ss_cold. Those rows were not yet on the pending list and are now; every other row was met. The sign-off checks took 57 minutes of it.
+
+An earlier whole run, on commit c968c1c, was stopped part way, because its linearity bench took 3.4 minutes a run at tt and far longer at ff, -40 C, which would have put the whole run beyond two hours. Its 57 linearity runs at tt and ss_cold led to the longer folding sinks in out_amp (see doc/design-notes.md). A second one, on commit 82e9ad0, was stopped when ff_cold runs took over 9 minutes each, which led to the faster staircase.
+
+## Bench times
+
+Each row gives wall times of single ngspice runs as measured in the whole run above, where eight runs shared the eight cores. A bench run alone is faster: at tt with no mismatch, `signoff sim` took 83 s for linearity and 20 to 29 s for trim.
+
+| Bench | Runs | Wall time at tt (s) | Longest run (s) | CPU time of all runs (min) |
+|---|---|---|---|---|
+| drift | 3 | 79 | 149 | 5 |
+| function | 5 | 52 | 70 | 5 |
+| linearity | 150 | 119 | 533 | 389 |
+| power | 1 | 24 | 24 | 0 |
+| psrr | 5 | 17 | 28 | 2 |
+| settling | 5 | 44 | 50 | 4 |
+| stability | 5 | 78 | 296 | 10 |
+| startup | 5 | 48 | 55 | 4 |
+| trim | 50 | 21 | 30 | 17 |
+
+Linearity needs 150 runs (30 mismatch samples at five corners), and its runs at ff, 1.98 V, -40 C take several times longer than at tt. Every operating point there falls back to gmin or source stepping, and the ladder's gates need about ten Newton iterations for each time point of the staircase.
+
+## Block testbenches
+
+The block testbenches (ref_core_dc, ref_core_startup, ref_amp_loop, out_amp_loop, ladder_dc) are not rows of the specification. They were run with `signoff sim signoff/toprung.toml BENCH --corner CORNER --samples 0`, and ladder_dc also by hand with ngspice at the crossings ss at 1.62 V with low R and ff at 1.98 V with high R, both at -40 and 125 C. Their figures are quoted in doc/design_review.rst with the corner of each.
