@@ -66,4 +66,4 @@ In the first whole run the output offset at code 0 spread from -39 to +31 mV ove
 
 At ff, 1.98 V, -40 C every operating point of the whole macro fails both gmin and source stepping, and so does the ladder alone; ngspice then falls back to a transient operating point. In the stability and start-up benches that fallback lands in the reference's zero-current state, so their rows get no value there, while the transient benches at the same corner (function, linearity, settling) work. The ladder's gates at that corner also need about ten Newton iterations a time point. The cause is not found yet, and the rows stand in signoff/pending.
 
-The output loop has 43.8 deg at ss_cold with the ladder at code 0, where OUT sits at 0 V, the pull-down is near cutoff and the crossover falls below 1 MHz. At codes 85 and 255 the same corner gives 60 deg. The row stands in signoff/pending.
+The output loop has 43.8 deg at 4.9 MHz at ss_cold with the ladder at code 0, where OUT sits at 0 V and the class-AB stage is at the end of its range. At code 255 the same corner gives 59.8 deg. The cause is not analysed yet, and the row stands in signoff/pending.
