@@ -119,4 +119,4 @@ Cases of the second review
    * - 2
      - Full scale taken from the slope hides an output offset that the gain of 6 multiplies, so the user gets it.
      - Full scale is 256 V(255)/255 in the trim procedure and in the trim and drift benches. Linearity keeps the endpoint line and prints the offset.
-     - The trim bench and the drift bench use the new definition; linearity prints offset_mv. Trimmed full-scale error within ±0.25% at every corner with the offset included; offsets of -24 to +21 mV are printed by linearity.
+     - The trim bench and the drift bench use the new definition; linearity prints offset_mv. Trimmed full-scale error within ±0.25% at every corner with the offset included; offsets of -24 to +22 mV are printed by linearity.

@@ -46,7 +46,7 @@ Every figure below comes from the schematic, with all blocks in transistors, jun
 | Start-up from supply ramp and power-down release | at most 50 us | 10.0 us at four corners, no value at ff_cold | ss_hot | pending |
 | Model full-scale agreement | within ±0.5% | model not built | | pending |
 
-The error of codes 0 to 7 is printed by the linearity bench. With mismatch the output offset at code 0 spreads from -24 to +21 mV, and a negative offset clips the lowest codes at 0 V, so that error reaches 5.1 LSB (see doc/design-notes.md).
+The error of codes 0 to 7 is printed by the linearity bench. With mismatch the output offset at code 0 spreads from -24 to +22 mV, and a negative offset clips the lowest codes at 0 V, so that error reaches 5.1 LSB (see doc/design-notes.md).
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 
