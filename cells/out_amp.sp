@@ -13,7 +13,7 @@ XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16
 XMBC VBC IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMNC VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, puts the folding nodes 0.17 to 0.3 V up
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VBP 0.2 V at ss_cold, cascode VSG plus 0.25 V
-XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of XMNB, 2.5 uA into the VBP diode
 CBIAS VBC VSS 5f $ wire estimate
 
 * input pair and tail

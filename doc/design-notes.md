@@ -10,7 +10,7 @@ The core locked at 13 nA when the triode device XMR had the same size as the dio
 
 The VCORE sink first copied XMD, whose saturation voltage of about 0.25 V is above VCORE, so it sat in triode. It now copies the weak-inversion device XM1.
 
-Stacked drain-source drops with a negative temperature coefficient could not be made to work at a few microamps and 0.2 V. With their gates at VCORE the devices need a W/L in the thousands, and with their gates at a higher bias the drops rise with temperature. VCORE is instead two stacked differences between a regular and an lvt nfet gate-source voltage, VCORE = 2 (VGS,regular - VGS,lvt). The threshold difference falls by about 0.2 mV/K and the PTAT term of the current-density ratio rises, so VCORE stays within 0.95% of its 27 C value from -40 to 125 C (ref_core_dc bench, tt, ss and ff). The PTAT step of the unequal pair and the triode current source are as planned. This departs from the specification's description of the core and stands in signoff/pending.
+Stacked drain-source drops with a negative temperature coefficient could not be made to work at a few microamps and 0.2 V. With their gates at VCORE the devices need a W/L in the thousands, and with their gates at a higher bias the drops rise with temperature. VCORE is instead two stacked differences between a regular and an lvt nfet gate-source voltage, VCORE = 2 (VGS,regular - VGS,lvt). The threshold difference falls by about 0.2 mV/K and the PTAT term of the current-density ratio rises, so VCORE stays within 0.96% of its 27 C value from -40 to 125 C (ref_core_dc bench, tt, ss and ff). The PTAT step of the unequal pair and the triode current source are as planned. This departs from the specification's description of the core and stands in signoff/pending.
 
 One regular/lvt pair gave only 0.12 to 0.16 V at its zero-TC point. Two pairs are stacked, with short lvt devices (L = 0.5), to reach about 0.225 V.
 
