@@ -1,6 +1,7 @@
 * ref_amp loop testbench
 .include ../cells/ref_amp.sp
 .include ../cells/trim_string.sp
+.include ../cells/ladder_driver.sp
 .include ../cells/r2r_ladder.sp
 .include ../cells/out_gain.sp
 
@@ -32,7 +33,16 @@ Vt5 t5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
 
 * ladder with its code, stepping from code to code2 at 20 ns
 Vladder out vref 0
-XLADDER vdd 0 vref d0 d1 d2 d3 d4 d5 d6 d7 lad r2r_ladder
+XDRV0 vdd 0 d0 gr0 gg0 ladder_driver
+XDRV1 vdd 0 d1 gr1 gg1 ladder_driver
+XDRV2 vdd 0 d2 gr2 gg2 ladder_driver
+XDRV3 vdd 0 d3 gr3 gg3 ladder_driver
+XDRV4 vdd 0 d4 gr4 gg4 ladder_driver
+XDRV5 vdd 0 d5 gr5 gg5 ladder_driver
+XDRV6 vdd 0 d6 gr6 gg6 ladder_driver
+XDRV7 vdd 0 d7 gr7 gg7 ladder_driver
+XDRV8 vdd 0 0 gr8 gg8 ladder_driver
+XLADDER 0 vref gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 gr8 gg0 gg1 gg2 gg3 gg4 gg5 gg6 gg7 gg8 lad r2r_ladder
 XGAIN lad gain_inp 0 0 0 out_gain
 CVREF vref 0 200f
 Vd0 d0 0 pwl(0 {vdd*(floor(code/1)-2*floor(code/2))} 20n {vdd*(floor(code/1)-2*floor(code/2))} 20.1n {vdd*(floor(code2/1)-2*floor(code2/2))})

@@ -1,0 +1,37 @@
+* Ladder switch driver
+
+.subckt ladder_driver VDD VSS D GR GG
+* invert the code bit
+XMIN DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* NOR for the VREF gate, held off until GG has fallen
+XMA1 RA DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA2 RA GG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA3 AM DB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, so twice the single width
+XMA4 RA GG AM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* NOR for the VSS gate, held off until GR has fallen
+XMB1 RB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB2 RB GR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB3 BM D VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMB4 RB GR BM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* buffer the NOR outputs
+XMA5 RAB RA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA6 RAB RA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMB5 RBB RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB6 RBB RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* slow gate drivers
+* Long, narrow output devices give the switch gates 10 to 20 ns edges at tt (7 to 31 ns over the corners),
+* so the switches' charge reaches VREF over a time that ref_amp and the VREF reservoir can answer.
+XMA7 GR RAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 14 ns fall into the 300 um switch, about 0.5 pF
+XMA8 GR RAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 ns rise
+XMB7 GG RBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 13 ns fall into the 120 um switch, about 0.2 pF
+XMB8 GG RBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.8 ad=0.17 as=0.17 pd=1.98 ps=1.98 $ 17 ns rise
+
+* wire estimates
+CGR GR VSS 20f
+CGG GG VSS 20f
+.ends ladder_driver
