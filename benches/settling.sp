@@ -6,21 +6,21 @@ XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac
 VRAMP vramp 0 0
 VPD pds 0 0
 
-* code 0 for 2 us, 255 from 2 us, 0 again from 3.5 us, 1 ns edges
-VP0 d0p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
-VP1 d1p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
-VP2 d2p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
-VP3 d3p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
-VP4 d4p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
-VP5 d5p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
-VP6 d6p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
-VP7 d7p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0)
+* codes 0, 255, 0, 8, 255 and 8, 1.5 us each after 2 us at code 0, 1 ns edges
+VP0 d0p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
+VP1 d1p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
+VP2 d2p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
+VP3 d3p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 5u 0 5.001u {vdd})
+VP4 d4p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
+VP5 d5p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
+VP6 d6p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
+VP7 d7p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
 
 .include trim.inc
 
 .control
 save v(out) v(xdut.vref)
-tran 1n 5u
+tran 1n 9.5u
 wrdata settling.txt v(out) v(xdut.vref)
 .endc
 .end

@@ -94,3 +94,31 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("")
     with pytest.raises(measure.MeasureError):
         measure.read_table(path, 3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_overshoot_follows_the_step_direction(rising):
+    times = [index * 1e-9 for index in range(1000)]
+    sign = 1.0 if rising else -1.0
+    values = [sign * (1 - math.exp(-time / 50e-9) * math.cos(2 * math.pi * time / 200e-9)) for time in times]
+    peak = max(sign * value for value in values) - 1
+    assert measure.overshoot(times, values, 0, 1e-6, 0.0, sign) == pytest.approx(peak, rel=1e-6)
+    assert peak > 0.1
+    # a step that stops short has no overshoot
+    assert measure.overshoot(times, [0.5 * sign * (1 - math.exp(-time / 50e-9)) for time in times], 0, 1e-6, 0.0, sign) == 0.0
+
+
+def test_overshoot_and_excursion_need_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot([0.0, 1.0], [0.0, 1.0], 2.0, 3.0, 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot([0.0, 1.0], [0.0, 1.0], 0.0, 1.0, 1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion([0.0, 1.0], [0.0, 1.0], 2.0, 3.0, 0.0)
+
+
+def test_excursion_takes_either_side():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.excursion(times, [0.6, 0.55, 0.68, 0.6, 0.6], 0.0, 4.0, 0.6) == pytest.approx(0.08)
+    assert measure.excursion(times, [0.6, 0.68, 0.52, 0.6, 0.6], 0.0, 4.0, 0.6) == pytest.approx(0.08)
+    assert measure.excursion(times, [0.6, 0.68, 0.52, 0.6, 0.6], 2.5, 4.0, 0.6) == pytest.approx(0.0)

@@ -1,3 +1,4 @@
+import math
 import numpy
 import pytest
 
@@ -85,7 +86,7 @@ def test_startup_fails_when_the_reference_never_starts(tmp_path, monkeypatch):
 
 def test_missing_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for command in (["linearity"], ["function"], ["stability"], ["settling", "--rise", "1e-6", "--fall", "2e-6", "--stop", "3e-6"]):
+    for command in (["linearity"], ["function"], ["stability"], ["settling", "--edges", "1e-6,2e-6", "--stop", "3e-6"]):
         assert post.main(command) == 1
 
 
@@ -127,22 +128,69 @@ def test_stability_reports_the_worst_margin(tmp_path, monkeypatch, capsys):
     assert far - near > 20
 
 
+def rise(since, peak):
+    """A 1.195 V rise: one pole of 40 ns, or with peak, a ringing rise that overshoots by about peak."""
+    if peak == 0:
+        return 1.195 * (1 - math.exp(-since / 40e-9))
+    decay = -100e-9 / math.log(peak / 1.195)
+    return 1.195 * (1 - math.exp(-since / decay) * math.cos(2 * math.pi * since / 200e-9))
+
+
+def write_settling(folder, peaks):
+    """Code 0, then 255 at 2 us with a ringing rise, 0 at 3.5 us, and 255 again at 5 us; VREF dips after each edge."""
+    lines = []
+    for step in range(6501):
+        time = step * 1e-9
+        out, vref = 0.0, 0.6
+        for edge, (peak, dip) in zip((2e-6, 3.5e-6, 5e-6), peaks):
+            if time >= edge:
+                since = time - edge
+                if edge == 3.5e-6:
+                    out = 1.195 * math.exp(-since / 20e-9)
+                else:
+                    out = rise(since, peak)
+                vref = 0.6 - dip * math.exp(-since / 10e-9)
+        lines.append(f"{time:.9e} {out:.9e} {time:.9e} {vref:.9e}")
+    (folder / "settling.txt").write_text("\n".join(lines) + "\n")
+
+
+def settling_printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
+
+
 def test_settling_from_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    lines = []
-    for step in range(5001):
-        time = step * 1e-9
-        if time < 2e-6:
-            out = 0.0
-        elif time < 3.5e-6:
-            out = 1.195 * (1 - pow(2.718281828, -(time - 2e-6) / 40e-9))
-        else:
-            out = 1.195 * pow(2.718281828, -(time - 3.5e-6) / 20e-9)
-        vref = 0.6 - (0.05 * pow(2.718281828, -(time - 2e-6) / 10e-9) if time >= 2e-6 else 0.0)
-        lines.append(f"{time:.9e} {out:.9e} {time:.9e} {vref:.9e}")
-    (tmp_path / "settling.txt").write_text("\n".join(lines) + "\n")
-    assert post.main(["settling", "--rise", "2e-6", "--fall", "3.5e-6", "--stop", "5e-6"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
-    assert float(printed["rise_ns"]) == pytest.approx(40 * 6.232, rel=0.02)
-    assert float(printed["fall_ns"]) == pytest.approx(20 * 6.232, rel=0.02)
-    assert float(printed["vref_recovery_ns"]) == pytest.approx(10 * 3.753, rel=0.05)
+    write_settling(tmp_path, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    printed = settling_printed(capsys)
+    assert printed["rise_ns"] == pytest.approx(40 * 6.232, rel=0.02)
+    assert printed["fall_ns"] == pytest.approx(20 * 6.232, rel=0.02)
+    assert printed["vref_recovery_ns"] == pytest.approx(10 * math.log(0.05 / (1.2 / 1024)), rel=0.05)
+    assert printed["vref_excursion_mv"] == pytest.approx(50, rel=0.01)
+    assert printed["overshoot_mv"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("first, later", [(0.08, 0.02), (0.02, 0.08)])
+def test_settling_takes_the_worst_edge_in_either_order(tmp_path, monkeypatch, capsys, first, later):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_settling(tmp_path, [(first, 0.03), (0.0, 0.01), (later, 0.07)])
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    printed = settling_printed(capsys)
+    expected = max(measure.overshoot(*sine_peak(peak)) for peak in (first, later))
+    assert printed["overshoot_mv"] == pytest.approx(1e3 * expected, rel=0.02)
+    assert printed["overshoot_mv"] > 40
+    assert printed["vref_excursion_mv"] == pytest.approx(70, rel=0.01)
+
+
+def sine_peak(peak):
+    times = [index * 1e-9 for index in range(1500)]
+    values = [rise(time, peak) for time in times]
+    return times, values, 0.0, 1.5e-6, 0.0, 1.195
+
+
+def test_settling_refuses_bad_edges(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_settling(tmp_path, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
+    for edges in ("2e-6", "3.5e-6,2e-6", "2e-6,x", ""):
+        assert post.main(["settling", "--edges", edges, "--stop", "6.5e-6"]) == 1
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6", "--stop", "3e-6"]) == 1

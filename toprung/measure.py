@@ -51,6 +51,25 @@ def settling_time(times, values, start, final, band):
     return time0 + fraction * (time1 - time0) - start
 
 
+def overshoot(times, values, start, stop, initial, final):
+    """Largest travel past final in the direction from initial to final, between start and stop; 0 if none."""
+    if initial == final:
+        raise MeasureError("initial and final values are equal, so the step has no direction")
+    window = [value for time, value in zip(times, values) if start <= time <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    direction = 1.0 if final > initial else -1.0
+    return max(0.0, max(direction * (value - final) for value in window))
+
+
+def excursion(times, values, start, stop, final):
+    """Largest distance from final, either way, between start and stop."""
+    window = [value for time, value in zip(times, values) if start <= time <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return max(abs(value - final) for value in window)
+
+
 def loop_gain(voltage_ratio, current_ratio):
     """Loop gain from Middlebrook's two injections at one break.
 

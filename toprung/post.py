@@ -54,27 +54,42 @@ def ladder_figures(arguments):
 
 
 def settling_figures(arguments):
+    """The first edge is the 0 to 255 step and the second the step back; later edges add to the worst cases."""
     rows = measure.read_table(folder() / arguments.file, 4)
     times = [row[0] for row in rows]
     out = [row[1] for row in rows]
     vref = [row[3] for row in rows]
+    try:
+        edges = [float(edge) for edge in arguments.edges.split(",")]
+    except ValueError as error:
+        raise measure.MeasureError(f"can't read the edges '{arguments.edges}'") from error
+    if len(edges) < 2 or any(later <= earlier for earlier, later in zip(edges, edges[1:])) or arguments.stop <= edges[-1]:
+        raise measure.MeasureError(f"edges {arguments.edges} and stop {arguments.stop:g} must rise, with two edges at least")
 
-    def final_before(edge, values):
-        settled = [value for time, value in zip(times, values) if edge - 20e-9 <= time < edge]
+    def final_before(moment, values):
+        settled = [value for time, value in zip(times, values) if moment - 20e-9 <= time < moment]
         if not settled:
-            raise measure.MeasureError(f"no samples just before {edge:g} s")
+            raise measure.MeasureError(f"no samples just before {moment:g} s")
         return sum(settled) / len(settled)
 
     def window(start, stop, values):
-        pairs = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+        pairs = [(time, value) for time, value in zip(times, values) if start <= time < stop]
         return [pair[0] for pair in pairs], [pair[1] for pair in pairs]
 
-    rise_t, rise_v = window(arguments.rise, arguments.fall, out)
-    fall_t, fall_v = window(arguments.fall, arguments.stop, out)
-    ref_t, ref_v = window(arguments.rise, arguments.fall, vref)
-    emit({"rise_ns": 1e9 * measure.settling_time(rise_t, rise_v, arguments.rise, final_before(arguments.fall, out), LSB_V / 2),
-          "fall_ns": 1e9 * measure.settling_time(fall_t, fall_v, arguments.fall, final_before(arguments.stop, out), LSB_V / 2),
-          "vref_recovery_ns": 1e9 * measure.settling_time(ref_t, ref_v, arguments.rise, final_before(arguments.fall, vref), LSB_V / 4)})
+    # judge every edge against the level just before the next one
+    ends = edges[1:] + [arguments.stop]
+    settle, overshoot, recovery, excursion = [], [], [], []
+    for edge, end in zip(edges, ends):
+        out_final, ref_final = final_before(end, out), final_before(end, vref)
+        edge_t, edge_out = window(edge, end, out)
+        ref_t, ref_v = window(edge, end, vref)
+        settle.append(measure.settling_time(edge_t, edge_out, edge, out_final, LSB_V / 2))
+        overshoot.append(measure.overshoot(edge_t, edge_out, edge, edge_t[-1], final_before(edge, out), out_final))
+        recovery.append(measure.settling_time(ref_t, ref_v, edge, ref_final, LSB_V / 4))
+        excursion.append(measure.excursion(ref_t, ref_v, edge, ref_t[-1], ref_final))
+    emit({"rise_ns": 1e9 * settle[0], "fall_ns": 1e9 * settle[1],
+          "overshoot_mv": 1e3 * max(overshoot), "vref_recovery_ns": 1e9 * max(recovery),
+          "vref_excursion_mv": 1e3 * max(excursion)})
 
 
 def function_figures(arguments):
@@ -153,7 +168,7 @@ def main(argv=None):
     command("linearity", linearity_figures, "linearity.txt")
     command("ladder", ladder_figures, "ladder.txt")
     command("function", function_figures, "function.txt")
-    command("settling", settling_figures, "settling.txt", times=("rise", "fall", "stop"))
+    command("settling", settling_figures, "settling.txt", times=("stop",), edges="")
     command("startup", startup_figures, "startup.txt", times=("down", "release"), final="startup_final.txt", expect=0.6, tolerance=0.03)
     command("stability", stability_figures)
     arguments = parser.parse_args(argv)
