@@ -41,12 +41,24 @@ dc temp -40 125 1
 meas dc vcore_m40 find v(vcore) at=-40
 meas dc vcore_27 find v(vcore) at=27
 meas dc vcore_125 find v(vcore) at=125
+meas dc step_m40 find v(xdut.triode) at=-40
+meas dc step_27 find v(xdut.triode) at=27
+meas dc step_125 find v(xdut.triode) at=125
 let vcore_drift_pct = vecmax(abs(v(vcore) / vcore_27 - 1)) * 100
 let ib_low = vecmin(i(Vmref)) + vecmin(i(Vmout)) - abs(vecmin(i(Vmref)) - vecmin(i(Vmout)))
 let ib_min_ua = ib_low / 2 * 1e6
 let ib_high = vecmax(i(Vmref)) + vecmax(i(Vmout)) + abs(vecmax(i(Vmref)) - vecmax(i(Vmout)))
 let ib_max_ua = ib_high / 2 * 1e6
 print vcore_drift_pct ib_min_ua ib_max_ua
+
+* split VCORE into the step across XMR and the stacked drops
+let step_m40_mv = step_m40 * 1e3
+let step_27_mv = step_27 * 1e3
+let step_125_mv = step_125 * 1e3
+let drops_m40_mv = (vcore_m40 - step_m40) * 1e3
+let drops_27_mv = (vcore_27 - step_27) * 1e3
+let drops_125_mv = (vcore_125 - step_125) * 1e3
+print step_m40_mv step_27_mv step_125_mv drops_m40_mv drops_27_mv drops_125_mv
 
 * sweep the supply at the corner temperature
 dc Vsupply 1.62 1.98 0.01

@@ -9,7 +9,7 @@ XMI2 PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMP1 NSUB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 2.3 uA, gm/ID 15 and gds/ID 0.012 at L 4, tables/mos.csv
 XMP2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ weak inversion keeps VSD,sat near 0.1 V at ss, 1.62 V
 XMP3 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XMP4 STACK2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 nf=2 ad=13.9 as=13.9 pd=96.9 ps=96.9 $ 2x, feeds both halves of the output stack
+XMP4 STACK2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ one unit, split between the two halves of the stack
 
 * sub-threshold pair, K = 8
 XM1 NSUB NSUB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 21 at L 1, tables/mos.csv
@@ -17,19 +17,26 @@ XM2 CASC NSUB TRIODE VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=13 as=13 pd=92
 XMC2 PBIAS NBIAS CASC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the XM2 drain, whose DIBL set most of the line sensitivity
 
 * triode device and its gate bias
-XMR TRIODE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I near 2 beta_R^2 / beta_D (n VT ln 8)^2, which goes as mu VT^2
+XMR TRIODE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ carries 1.5 I, core current near beta_R^2 / beta_D (n VT ln 8)^2, which goes as mu VT^2
 XMD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 7 at L 8, tables/mos.csv
-* Keep XMR twice as wide as XMD. At equal size a second weak-inversion state at tens of nA
-* survives, because the triode conductance then cannot carry the core current.
+* Keep XMR at least twice as wide as XMD per unit of its current. At equal size a second
+* weak-inversion state at tens of nA survives, because the triode conductance then cannot
+* carry the core current.
 
-* output stack, two regular diodes up and two lvt diodes down
-XMA1 STACK1 STACK1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ gm/ID 23 at L 0.5, tables/mos.csv
-XMA2 STACK2 STACK2 STACK1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XMB2 STACK2 STACK2 LVT_MID VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.5 ad=16.2 as=16.2 pd=113 ps=113 $ gm/ID 25, width sets the PTAT part
-XMB1 LVT_MID LVT_MID VCORE VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.5 ad=16.2 as=16.2 pd=113 ps=113
-XMS VCORE NSUB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ copy of XM1, weak inversion saturates at 0.2 V
-* Tune the temperature slope with the XMB width, which also raises VCORE by about 1 mV
-* per um, and fine-tune it with the XMA length.
+* output stack on the triode device
+XMA1 STACK1 STACK1 TRIODE VSS sky130_fd_pr__nfet_01v8 w=128 l=1 nf=4 ad=23.2 as=23.2 pd=162 ps=162 $ gm/ID 25 at L 1, tables/mos.csv, low VGS leaves XMP4 headroom
+XMA2 STACK2 STACK2 STACK1 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 nf=4 ad=23.2 as=23.2 pd=162 ps=162
+XMB2 STACK2 STACK2 LVT_MID VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.6 nf=2 ad=13.1 as=13.1 pd=90.9 ps=90.9 $ gm/ID 25 at L 0.5, width sets the PTAT part
+XMB1 LVT_MID LVT_MID VCORE VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.6 nf=2 ad=13.1 as=13.1 pd=90.9 ps=90.9
+XMS VCORE NSUB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half of XM1, weak inversion saturates at 0.2 V
+* VCORE is the drain-source voltage of XMR, which is the step n VT ln 8 of the pair, plus
+* two regular-minus-lvt drops that fall with temperature. The stack returns its current
+* into XMR rather than into a replica of it, because the pair holds the step across XMR
+* whatever current it carries, while a replica fed by the difference of two mirrors
+* copies their supply dependence into VCORE.
+* Tune the slope with the XMB width, which moves VCORE by about 0.9 mV and its rise from
+* -40 to 125 C by about 0.4 mV per um. Set the level with the XMB length. L = 1 for XMA
+* and 0.6 for XMB keep the curvature near 1 mV.
 
 * bias sinks for the op-amps
 XMO1 IBREF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=8 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ 2.2x XMD for 5 uA at tt
