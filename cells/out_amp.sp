@@ -41,11 +41,8 @@ XMP1 D1 VBP P1 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2
 XMP2 X VBP P2 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2
 CX X VSS 5f $ wire estimate
 
-* Miller and feedback lead capacitors
+* Miller capacitor
 XCC X OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, crossover 4.6 MHz at ss_hot and IB 3.75 uA
-* The res_high_po feedback divider carries about 0.1 pF to substrate per unit and costs 25 to 30 deg at crossover.
-* This 0.2 pF lead capacitor across the divider restores the margin, so remove it if out_gain gets its own.
-XCF INN OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pull-down and its replica
 XMN6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7

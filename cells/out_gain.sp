@@ -16,6 +16,10 @@ XRF4 F3 F4 VSS sky130_fd_pr__res_high_po w=5.73 l=175
 XRF5 F4 FB VSS sky130_fd_pr__res_high_po w=5.73 l=175
 XRF6 FB VSS VSS sky130_fd_pr__res_high_po w=5.73 l=175
 
+* lead capacitor across the top arm
+* Each unit carries about 0.1 pF to substrate, which costs 25 to 30 deg at crossover without it.
+XCF OUT FB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * wire estimates
 CINP INP VSS 30f
 CFB FB VSS 30f
