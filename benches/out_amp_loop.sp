@@ -16,9 +16,10 @@ XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 * dividers, INP = LAD / 3 and FB = OUT / 6
 XGAIN LAD INP OUT FB VSS out_gain
 
-* amplifier with the loop broken at its output
+* amplifier with the loop broken at its output, where all feedback crosses
 XAMP VDD VSS PD IB INP FB OUTA out_amp
 VINJ OUT OUTA DC 0 AC 0
+IINJ VSS OUT DC 0 AC 0
 
 * rated load
 RLOAD OUT VSS 10k
@@ -75,14 +76,25 @@ echo "tail_headroom_mv = $&mv"
 let mv = 1000 * ($vddop - $out255 - abs($pullsat))
 echo "pullup_margin_mv = $&mv"
 
-* loop gain at codes 8, 128 and 255, broken at the amplifier output
-alter vinj ac = 1
+* loop gain at ladder codes 0, 8, 85 and 255
+* Middlebrook's series voltage and shunt current injections are combined, because the
+* amplifier's output impedance is not small against the load near crossover.
 set pmmin = 180
 set fcmin = 1e12
-foreach lad 0.0187500 0.3 0.5976563
+foreach lad 0 0.0187500 0.1992188 0.5976563
   alter vlad dc = $lad
+  alter vinj ac = 1
   ac dec 40 1k 1g
-  let loop = -v(outa) / v(out)
+  let tv = -v(outa) / v(out)
+  set vplot = $curplot
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 40 1k 1g
+  let fromamp = -i(vinj)
+  let ti = -fromamp / (fromamp + 1)
+  let tvi = {$vplot}.tv
+  let loop = (tvi * ti - 1) / (tvi + ti + 2)
+  alter iinj ac = 0
   let loopdb = db(loop)
   let loopph = 180 / pi * cph(loop)
   meas ac fcross when loopdb=0 fall=1
@@ -99,7 +111,6 @@ foreach lad 0.0187500 0.3 0.5976563
 end
 echo "pm_deg = $pmmin"
 echo "crossover_mhz = $fcmin"
-alter vinj ac = 0
 
 * steps 0 to 255 and back, then code 128 and power-down
 tran 0.5n 7u
