@@ -97,19 +97,27 @@ foreach lad 0 0.0187500 0.1992188 0.5976563
   alter iinj ac = 0
   let loopdb = db(loop)
   let loopph = 180 / pi * cph(loop)
-  meas ac fcross when loopdb=0 fall=1
-  meas ac phcross find loopph at=fcross
-  let pm = 180 + phcross
-  let fmhz = fcross / 1e6
-  echo "loop at ladder $lad V: crossover $&fmhz MHz, margin $&pm deg"
-  if pm < $pmmin
-    set pmmin = "$&pm"
-  end
-  if fmhz < $fcmin
-    set fcmin = "$&fmhz"
+
+  * skip a code whose output sits on the rail, where the loop gain never reaches 1
+  meas ac peakdb max loopdb
+  if peakdb < 0
+    echo "loop at ladder $lad V: loop gain below 1 at every frequency, output on the rail"
+  else
+    meas ac fcross when loopdb=0 fall=1
+    meas ac phcross find loopph at=fcross
+    let pm = 180 + phcross
+    let fmhz = fcross / 1e6
+    echo "loop at ladder $lad V: crossover $&fmhz MHz, margin $&pm deg"
+    if pm < $pmmin
+      set pmmin = "$&pm"
+    end
+    if fmhz < $fcmin and $lad > 0
+      set fcmin = "$&fmhz"
+    end
   end
 end
 echo "pm_deg = $pmmin"
+* crossover over codes 8 to 255, since at code 0 the output rests near the rail
 echo "crossover_mhz = $fcmin"
 
 * steps 0 to 255 and back, then code 128 and power-down

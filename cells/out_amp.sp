@@ -9,40 +9,43 @@ XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * Sized at the minimum IB of 3.75 uA, 3.75e-7 A/um at L 1 keeps vdsat near 0.1 V (tables/mos.csv)
 XMB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMBN NB IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.31e-6 A/um at L 4, the sinks' reference
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.31e-6 A/um at L 8, the sinks' reference
 XMBC VBC IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMNC VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, puts the folding nodes 0.17 to 0.3 V up
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VBP 0.2 V at ss_cold, cascode VSG plus 0.25 V
-XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of XMNB, 2.5 uA into the VBP diode
+XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of XMNB, 2.5 uA into the VBP diode
 CBIAS VBC VSS 5f $ wire estimate
 
 * input pair and tail
 * Tail 5 x IB, 5e-7 A/um at L 1, vdsat 0.105 V at ss_cold (tables/mos.csv).
-* Headroom at ss_cold, IB 5 uA: 1.62 - 0.20 - 1.160 (pair VSG) - 0.105 = 155 mV, 181 mV at IB 3.75 uA.
+* Headroom at ss_cold and IB 5 uA is 193 mV at 0.20 V in, 172 mV at IB 6.25 uA (out_amp_loop).
 XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7
-* Pair in its own n-well tied to TAIL, gm/ID 13.8 at ss_hot and IB 3.75 uA, 1.2e-7 A/um at L 1 (tables/mos.csv)
-XM1 F1 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
-XM2 F2 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+* Pair in its own n-well tied to TAIL, 7.7e-8 A/um at L 1 and gm/ID 17 at tt (tables/mos.csv).
+* At 160/1 its VTH mismatch is 0.66 mV sigma, against 1.0 mV at 80/1.
+XM1 F1 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=24.4 as=24.4 pd=196 ps=196
+XM2 F2 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=24.4 as=24.4 pd=196 ps=196
 
 * folding sinks and cascodes
-* Each sink is 10 x the NB diode and carries the whole tail current. L 4 at the first cut's W/L, because
-* the sinks' VTH mismatch set most of the output offset: sigma 19 mV at OUT with 20/1, 10.6 mV with 80/4.
-XMS1 F1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=14.5 as=14.5 pd=103 ps=103
-XMS2 F2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+* Each sink is 10 x the NB diode and carries the whole tail current. At L 8 its gm/ID falls from 16 to 12,
+* so a sink's mismatch reaches the input scaled by 1.65 instead of 2.25 (tables/mos.csv).
+XMS1 F1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+XMS2 F2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=103 ps=103
 * L 1 to hold down the offset from the drain swing at X
 XMC1 D1 VBC F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC2 X VBC F2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * cascoded mirror load
-* 3e-7 A/um keeps D1 near 0.4 V at ss_cold, so the cascode on the diode side stays saturated
-XML1 P1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
-XML2 P2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
+* 2e-7 A/um at L 2 keeps D1 near 0.4 V at ss_cold, so the cascode on the diode side stays saturated.
+* The loads' mismatch reaches the input about one for one, so they are as large as the pair. Their
+* gate capacitance puts the mirror pole near 20 MHz, which costs about 8 deg against 40/1 loads.
+XML1 P1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+XML2 P2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=14.5 as=14.5 pd=103 ps=103
 XMP1 D1 VBP P1 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2
 XMP2 X VBP P2 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2
 CX X VSS 5f $ wire estimate
 
 * Miller capacitor
-XCC X OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, crossover 4.6 MHz at ss_hot and IB 3.75 uA
+XCC X OUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, crossover 4.5 MHz at ss_hot and IB 3.75 uA
 
 * pull-down and its replica
 XMN6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7
@@ -53,11 +56,19 @@ XMPRB Z R VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 * pull-up driven by I0 minus the replica current
 * I0 is 3.5 x IB and the pull-up is K = 20 x MPZ, so it reaches about 260 uA at IB 3.75 uA.
 * K / N = 6 sets the quiescent pull-down current near (K I0 - ILOAD) / 7.
-XMNI Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=10.2 as=10.2 pd=72.9 ps=72.9
+XMNI Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=8 nf=8 ad=10.2 as=10.2 pd=72.9 ps=72.9
 XMPZ Z Z VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * 4e-6 A/um at L 0.5 gives vdsat 0.20 V at ss_cold (tables/mos.csv)
 XMP7 OUT Z VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
 CZ Z VSS 5f $ wire estimate
+
+* pull-down floor
+* XMN9 copies half the pull-down current and meets a 2 uA source at Q, so Q rises only when
+* the pull-down falls below about 4 uA. XMNF then lifts X and holds the idle pull-down on while
+* OUT slews up, which keeps X near its working point and stops the overshoot at the end of the slew.
+XMPF Q IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN9 Q X VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.6 ps=29.2
+XMNF VDD Q X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down switches
 XMSB IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,5 +77,6 @@ XMSZ Z PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMSX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSC VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSQ Q PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSO OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends out_amp
