@@ -8,7 +8,7 @@ BENCHES := function linearity trim drift psrr settling power stability startup
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := cells/trim_string.sp benches/function.sp benches/linearity.sp
 
-.PHONY: setup build run test pytest signoff tables clean
+.PHONY: setup layout build run test pytest signoff tables clean
 
 # set up the Python environment
 setup: $(BIN)/pytest
@@ -18,8 +18,12 @@ $(BIN)/pytest: requirements.txt
 	$(BIN)/pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
+# draw the ladder core into build/layout
+layout: setup
+	$(BIN)/python layout/r2r_ladder.py
+
 # regenerate the netlists that scripts write, and fail if they differ from the committed ones
-build:
+build: layout
 	$(PYTHON) scripts/gen_trim_string.py
 	$(PYTHON) scripts/gen_code_benches.py
 	git diff --exit-code -- $(GENERATED)
