@@ -43,8 +43,4 @@ XS5A N5 N6 VSS r2r_pair
 XS5B N5 N6 VSS r2r_pair
 XS6A N6 LAD VSS r2r_pair
 XS6B N6 LAD VSS r2r_pair
-
-* wire estimates
-CVREF VREF VSS 0.3p
-CLAD LAD VSS 50f
 .ends r2r_ladder
