@@ -90,9 +90,7 @@ def unit(cell, cx, length, metal2=True):
     rect(cell, POLYRES, cx - half, 0, cx + half, length)
     rect(cell, PSDM, cx - 2.975, -2.19, cx + 2.975, length + 2.19)
     rect(cell, NPC, cx - 2.96, -2.175, cx + 2.96, length + 2.175)
-    for bottom, top in ((-HEAD, 0.0), (length, length + HEAD)):
-        body = bottom if bottom >= 0 else top
-        outward = 1 if bottom >= 0 else -1
+    for body, outward in ((0.0, -1), (length, 1)):
         for k in range(8):
             x = cx - 2.58 + 0.71 * k
             rect(cell, LICON, x, body, x + 0.19, body + 2.0 * outward)
