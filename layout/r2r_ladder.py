@@ -182,6 +182,8 @@ def switch_pair(cell, x0, y0, buses, bit, pins, sense):
     via2(cell, x0, vref_bus[0], x0 + ref_w, vref_bus[1])
     rect(cell, MET2, gnd_x, vss_bus[0], right, y0 + 4.7)
     via2(cell, gnd_x, vss_bus[0], right, vss_bus[1])
+    # The VREF port is the sense line from the middle switch's drains. The bus itself is driven
+    # from its left end, so ref_amp holds VREF at the switches and not at the end of the bus.
     if sense:
         middle = x0 + ref_w / 2
         rect(cell, MET2, middle - 0.5, y_bottom, middle + 0.5, vref_bus[0] + 1.0)
