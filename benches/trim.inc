@@ -15,7 +15,8 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 
 * steps 1 to 6 find the highest code whose code-255 output is below 255/256 of 1.200 V,
-* steps 7 and 8 read that code and the next one up, step 9 sets the nearer, the lower on a tie
+* steps 7 and 8 read that code and the next one up, which must bracket the target,
+* and step 9 sets the nearer, the lower on a tie
 set trim_target = 1.1953125
 set trim_code = 0
 set trim_error_low = 1
@@ -55,9 +56,24 @@ foreach step 1 2 3 4 5 6 7 8 9
   end
   if $step = 7
     set trim_error_low = $trial_error
+    set trim_out_low = "$&v(out)"
   end
   if $step = 8
     set trim_error_high = $trial_error
+
+    * stop the run unless codes N and N + 1 bracket the target, so a part out of range fails here
+    if $trial_code = $trim_code
+      echo "error: trim search ends at code $trim_code without a code above it"
+      quit 1
+    end
+    if $trim_out_low >= $trim_target
+      echo "error: trim code $trim_code reads $trim_out_low V, not below the target $trim_target V"
+      quit 1
+    end
+    if v(out) < $trim_target
+      echo "error: trim code $trial_code reads below the target $trim_target V"
+      quit 1
+    end
   end
   if $step = 9
     set trim_code = $trial_code

@@ -24,12 +24,13 @@ XMB5 RBB RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMB6 RBB RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * slow gate drivers
-* Long, narrow output devices give the switch gates 10 to 20 ns edges at tt (7 to 31 ns over the corners),
+* Long, narrow output devices give the switch gates 13 to 27 ns edges at tt (7 to 49 ns over the corners),
 * so the switches' charge reaches VREF over a time that ref_amp and the VREF reservoir can answer.
-XMA7 GR RAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 14 ns fall into the 300 um switch, about 0.5 pF
+* The VREF gate falls slowest, because its gate-drain charge pulled VREF 120 mV low with a 14 ns fall.
+XMA7 GR RAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 27 ns fall into the 300 um switch, about 0.5 pF
 XMA8 GR RAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 ns rise
 XMB7 GG RBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 13 ns fall into the 120 um switch, about 0.2 pF
-XMB8 GG RBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.8 ad=0.17 as=0.17 pd=1.98 ps=1.98 $ 17 ns rise
+XMB8 GG RBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.8 ad=0.17 as=0.17 pd=1.98 ps=1.98 $ 17 ns rise, after GR has fallen
 
 * wire estimates
 CGR GR VSS 20f

@@ -53,6 +53,11 @@ XMP4 pg pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMN1 vbn PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* VREF reservoir
+* The ladder switches draw about 3 pC from VREF on a full-scale step, faster than the loop answers.
+* 5 pF holds VREF within about 70 mV at tt and costs 7 deg of loop margin; 10 pF would cost 18 deg.
+XCRES OUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF at 2 fF/um2
+
 * wire estimate
 CW1 x VSS 20f
 CW2 OUT VSS 50f

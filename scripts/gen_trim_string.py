@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # string layout in units: below the lowest tap, one unit per tap step, above the highest tap
 BOTTOM = 179
 STEPS = 63
-TOP = 319
+TOP = 311
 UNIT = "w=1.41 l=1"
 PASS = "w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INVERTER_N = "w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
