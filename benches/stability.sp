@@ -44,32 +44,38 @@ foreach trim 0 31 63
     let level = $corner_vdd * (floor($trim / 2^$bit) - 2 * floor($trim / 2^($bit + 1)))
     alter vt$bit dc = $&level
   end
-  foreach code 0 85 255
+  * The output loop is taken at code 8, the lowest code the linearity rows judge, in place of code 0,
+  * because with a negative offset OUT rests on VSS at code 0 and no loop exists there (ff_cold).
+  foreach code 0 8 85 255
     alter vcode dc = $code
 
     * reference buffer loop
-    alter vinjr ac = 1
-    ac dec 20 100 1g
-    wrdata loop_ref_t{$trim}_c{$code}_v.txt v(ra_out) v(vref)
-    alter vinjr ac = 0
-    alter iinjr ac = 1
-    ac dec 20 100 1g
-    let from_driver = -i(vinjr)
-    let into_load = from_driver + 1
-    wrdata loop_ref_t{$trim}_c{$code}_i.txt from_driver into_load
-    alter iinjr ac = 0
+    if $code <> 8
+      alter vinjr ac = 1
+      ac dec 20 100 1g
+      wrdata loop_ref_t{$trim}_c{$code}_v.txt v(ra_out) v(vref)
+      alter vinjr ac = 0
+      alter iinjr ac = 1
+      ac dec 20 100 1g
+      let from_driver = -i(vinjr)
+      let into_load = from_driver + 1
+      wrdata loop_ref_t{$trim}_c{$code}_i.txt from_driver into_load
+      alter iinjr ac = 0
+    end
 
     * output buffer loop
-    alter vinjo ac = 1
-    ac dec 20 100 1g
-    wrdata loop_out_t{$trim}_c{$code}_v.txt v(oa_out) v(out)
-    alter vinjo ac = 0
-    alter iinjo ac = 1
-    ac dec 20 100 1g
-    let from_driver = -i(vinjo)
-    let into_load = from_driver + 1
-    wrdata loop_out_t{$trim}_c{$code}_i.txt from_driver into_load
-    alter iinjo ac = 0
+    if $code <> 0
+      alter vinjo ac = 1
+      ac dec 20 100 1g
+      wrdata loop_out_t{$trim}_c{$code}_v.txt v(oa_out) v(out)
+      alter vinjo ac = 0
+      alter iinjo ac = 1
+      ac dec 20 100 1g
+      let from_driver = -i(vinjo)
+      let into_load = from_driver + 1
+      wrdata loop_out_t{$trim}_c{$code}_i.txt from_driver into_load
+      alter iinjo ac = 0
+    end
   end
 end
 .endc
