@@ -40,6 +40,12 @@ def choose(readings, vdd, target=TARGET_FS_V):
     if not (isinstance(vdd, (int, float)) and 1.0 < vdd < 3.0):
         raise TrimError(f"supply {vdd!r} V is not a supply this part runs from")
 
+    # a gap in the sweep can hide two out-of-window steps, so every code needs a reading
+    missing = [code for code in range(CODES) if code not in readings]
+    if missing:
+        listed = ", ".join(map(str, missing[:8])) + (" and more" if len(missing) > 8 else "")
+        raise TrimError(f"the sweep has no reading at trim code {listed}; all {CODES} are needed")
+
     # drop codes from the first clipped reading up
     codes = sorted(readings)
     clipped = [code for code in codes if readings[code] >= vdd - CLIP_MARGIN_V]
