@@ -70,3 +70,85 @@ def test_full_scale_counts_the_offset():
 def test_bad_curves_fail(volts):
     with pytest.raises(linearity.LinearityError):
         linearity.analyse(volts)
+
+
+@pytest.mark.parametrize("dnl, monotonic", [(-0.99, True), (-1.0, False), (-1.01, False)])
+def test_monotonic_threshold(dnl, monotonic):
+    volts = ramp()
+    volts[100] += dnl * LSB
+    result = linearity.analyse(volts)
+    assert result.dnl_lsb[100 - 9] == pytest.approx(dnl, abs=1e-9)
+    assert result.monotonic is monotonic
+    assert linearity.figures(result)["monotonic"] == int(monotonic)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.3, -0.15, -0.45), (-0.3, 0.15, 0.45)])
+def test_worst_dnl_is_found_with_either_sign_first(first, second, worst):
+    volts = ramp()
+    volts[60] += first * LSB
+    volts[61] += second * LSB
+    result = linearity.analyse(volts)
+    assert result.dnl_lsb[60 - 9:63 - 9] == pytest.approx([first, second - first, -second], abs=1e-9)
+    assert result.dnl_max == pytest.approx(abs(worst), abs=1e-9)
+
+
+@pytest.mark.parametrize("first, later", [(0.5, -0.9), (-0.9, 0.5), (0.9, -0.5), (-0.5, 0.9)])
+def test_worst_low_code_error_in_either_order(first, later):
+    volts = ramp()
+    volts[2] += first * LSB
+    volts[5] += later * LSB
+    result = linearity.analyse(volts)
+    assert result.low_code_error_lsb[2] == pytest.approx(first, abs=1e-9)
+    assert result.low_code_error_lsb[5] == pytest.approx(later, abs=1e-9)
+    assert result.low_code_error_max == pytest.approx(0.9, abs=1e-9)
+    assert result.dnl_max == pytest.approx(0, abs=1e-9)
+
+
+def test_low_code_error_is_reading_minus_line():
+    volts = ramp(0.01)
+    volts[0] -= 1.5 * LSB
+    volts[7] += 0.25 * LSB
+    result = linearity.analyse(volts)
+    assert result.low_code_error_lsb[0] == pytest.approx(-1.5, abs=1e-9)
+    assert result.low_code_error_lsb[7] == pytest.approx(0.25, abs=1e-9)
+    assert result.offset_v == pytest.approx(0.01, abs=1e-12)
+
+
+def bowed():
+    return [LSB * code + 0.4 * LSB * math.sin(math.pi * code / 300) for code in range(256)]
+
+
+def test_endpoint_line_runs_through_codes_8_and_255():
+    result = linearity.analyse(bowed())
+    assert (len(result.low_code_error_lsb), len(result.inl_lsb), len(result.dnl_lsb)) == (8, 248, 247)
+    assert result.inl_lsb[0] == pytest.approx(0, abs=1e-12)
+    assert result.inl_lsb[-1] == pytest.approx(0, abs=1e-12)
+    assert result.inl_lsb[254 - 8] != pytest.approx(0, abs=1e-4)
+    assert result.lsb_v == pytest.approx((bowed()[255] - bowed()[8]) / 247, rel=1e-12)
+
+
+@pytest.mark.parametrize("code", [7, 8, 254, 255])
+def test_error_at_and_beside_the_endpoints(code):
+    volts = ramp()
+    volts[code] += 0.5 * LSB
+    result = linearity.analyse(volts)
+    if code == 7:
+        assert result.dnl_max == pytest.approx(0, abs=1e-9)
+        assert result.low_code_error_max == pytest.approx(0.5, abs=1e-9)
+    elif code == 254:
+        assert result.dnl_lsb[-2:] == pytest.approx([0.5, -0.5], abs=1e-9)
+        assert result.inl_max == pytest.approx(0.5, abs=1e-9)
+    else:
+        # moving an endpoint tilts the line, so every code in between carries INL
+        assert result.inl_max > 0.2
+        assert result.lsb_v != pytest.approx(LSB, rel=1e-4)
+
+
+def test_figures_carry_units():
+    volts = ramp(0.01)
+    volts[100] += 0.2 * LSB
+    volts[3] -= 0.6 * LSB
+    printed = linearity.figures(linearity.analyse(volts))
+    assert printed == pytest.approx({"dnl_max_lsb": 0.2, "inl_max_lsb": 0.2, "monotonic": 1, "low_code_error_lsb": 0.6,
+                                     "lsb_mv": 1e3 * LSB, "offset_mv": 10.0, "fs_v": 256 * (0.01 + 255 * LSB) / 255}, abs=1e-9)
+    assert isinstance(printed["monotonic"], int)
