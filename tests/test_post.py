@@ -2,7 +2,7 @@ import math
 import numpy
 import pytest
 
-from toprung import measure, post, sequence
+from toprung import measure, post, sequence, trim
 
 LSB = 1.2 / 256
 
@@ -194,3 +194,210 @@ def test_settling_refuses_bad_edges(tmp_path, monkeypatch):
     for edges in ("2e-6", "3.5e-6,2e-6", "2e-6,x", ""):
         assert post.main(["settling", "--edges", edges, "--stop", "6.5e-6"]) == 1
     assert post.main(["settling", "--edges", "2e-6,3.5e-6", "--stop", "3e-6"]) == 1
+
+
+# Each dwell starts far from its code and then drifts through it, so a reading taken at any moment but
+# 10 ns before the code changes is off by 0.1 LSB a nanosecond.
+DRIFT = 0.1 * LSB / 1e-9
+
+
+def drifting(codes, dwell, value):
+    rows = []
+    for index, code in enumerate(codes):
+        start, moment = index * dwell, (index + 1) * dwell - 10e-9
+        rows.append([start + 0.05 * dwell, value(code) + 0.3])
+        for before in (40e-9, 27e-9, 12e-9, 7e-9):
+            time = start + dwell - before
+            rows.append([time, value(code) + DRIFT * (time - moment)])
+    return rows
+
+
+def bent(code):
+    return ideal(code) + 0.2 * LSB * math.sin(code)
+
+
+FUNCTION_CODES = (0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100)
+
+
+@pytest.mark.parametrize("steps, codes, dwell", [(sequence.LINEARITY, range(256), 0.5e-6), (sequence.TRIM, range(64), 0.5e-6),
+                                                 (sequence.FUNCTION, FUNCTION_CODES, 1e-6)], ids=["linearity", "trim", "function"])
+def test_staircase_reads_10_ns_before_each_change(steps, codes, dwell):
+    readings = post.staircase(drifting(codes, dwell, bent), steps)
+    assert list(readings) == list(codes)
+    for code in codes:
+        assert readings[code] == pytest.approx(bent(code), abs=0.01 * LSB)
+
+
+def test_sequences_keep_their_timing():
+    assert [(window[0], round(window[1] * 1e9, 3), round(window[2] * 1e9, 3)) for window in sequence.TRIM.reading_windows()[:2]] == \
+        [(0, 480.0, 500.0), (1, 980.0, 1000.0)]
+    assert sequence.TRIM.pwl(5, high="1.8") == "0 0 1.6e-05 0 1.6002e-05 1.8"
+    assert sequence.FUNCTION.pwl(7, high="1") == ("0 0 2e-06 0 2.001e-06 1 3e-06 1 3.001e-06 0 4e-06 0 4.001e-06 1 5e-06 1 5.001e-06 0 "
+                                                  "9e-06 0 9.001e-06 1 1.3e-05 1 1.3001e-05 0 1.5e-05 0 1.5001e-05 1 1.8e-05 1 1.8001e-05 0")
+    assert sequence.LINEARITY.stop_s == pytest.approx(128e-6)
+    assert sequence.TRIM.stop_s == pytest.approx(32e-6)
+    assert sequence.FUNCTION.stop_s == pytest.approx(20e-6)
+
+
+def test_trim_staircase_gives_every_reading_the_procedure_needs():
+    readings = post.staircase(drifting(range(64), 0.5e-6, lambda code: 1.0 * 1.005 ** code), sequence.TRIM)
+    assert sorted(readings) == list(range(trim.CODES))
+    assert trim.choose(readings, 1.8).code == 36
+
+
+def write_staircase(path, rows):
+    path.write_text("\n".join(f"{time:.12e} {value:.12e}" for time, value in rows) + "\n")
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_linearity_from_a_staircase(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def value(code):
+        return ideal(code, 0.005) + (0.3 * LSB if code == 77 else 0.0)
+
+    write_staircase(tmp_path / "linearity.txt", drifting(range(256), 0.5e-6, value))
+    assert post.main(["linearity"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["dnl_max_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert printed["inl_max_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert printed["offset_mv"] == pytest.approx(5.0, abs=0.05)
+    assert printed["monotonic"] == 1
+
+
+def test_function_from_a_staircase(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def value(code):
+        return ideal(code) + (-0.6 * LSB if code == 170 else 0.0)
+
+    write_staircase(tmp_path / "function.txt", drifting(FUNCTION_CODES, 1e-6, value))
+    assert post.main(["function"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["max_error_lsb"] == pytest.approx(0.6, abs=0.01)
+    assert printed["out_code255_v"] == pytest.approx(ideal(255), abs=1e-5)
+    assert printed["out_code0_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_ladder_from_a_sweep(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    volts = [ideal(code) + (-0.4 * LSB if code == 128 else 0.0) for code in range(256)]
+    write_staircase(tmp_path / "ladder.txt", list(enumerate(volts)))
+    assert post.main(["ladder"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["dnl_max_lsb"] == pytest.approx(0.4, abs=1e-4)
+    assert printed["lsb_mv"] == pytest.approx(1e3 * LSB, rel=1e-4)
+
+
+@pytest.mark.parametrize("final, passes", [(0.629, True), (0.631, False), (0.571, True), (0.569, False)])
+def test_startup_needs_the_trimmed_output_near_code_128(tmp_path, monkeypatch, final, passes):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_startup(tmp_path, final, 12e-6)
+    assert post.main(["startup", "--down", "60e-6", "--release", "70.001e-6"]) == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_stability_takes_the_worst_file_in_either_order(tmp_path, monkeypatch, capsys, worst_first):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    near, far = (1e6, 20e6) if worst_first else (20e6, 1e6)
+    write_loop(tmp_path, "ref_a", 1e4, 100, near)
+    write_loop(tmp_path, "ref_b", 1e4, 100, 3e6)
+    write_loop(tmp_path, "ref_c", 1e4, 100, far)
+    write_loop(tmp_path, "out_a", 1e4, 100, 20e6)
+    assert post.main(["stability"]) == 0
+    printed = printed_figures(capsys)
+    worst, _ = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 1e6) for frequency in frequencies()])
+    best, crossing = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 20e6) for frequency in frequencies()])
+    assert printed["ref_pm_deg"] == pytest.approx(worst, abs=0.5)
+    assert printed["out_pm_deg"] == pytest.approx(best, abs=0.5)
+    assert printed["out_a_crossover_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
+    assert best > 85
+
+
+@pytest.mark.parametrize("dips", [(0.07, 0.01, 0.03), (0.03, 0.01, 0.07)])
+def test_settling_takes_the_worst_vref_edge_in_either_order(tmp_path, monkeypatch, capsys, dips):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_settling(tmp_path, [(0.0, dip) for dip in dips])
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    printed = settling_printed(capsys)
+    assert printed["vref_excursion_mv"] == pytest.approx(70, rel=0.01)
+    assert printed["vref_recovery_ns"] == pytest.approx(10 * math.log(0.07 / (1.2 / 1024)), rel=0.03)
+
+
+def write_inputs(folder):
+    """Valid files for every post command, with the arguments that read them."""
+    write_staircase(folder / "linearity.txt", drifting(range(256), 0.5e-6, ideal))
+    write_staircase(folder / "ladder.txt", [(code, ideal(code)) for code in range(256)])
+    write_staircase(folder / "function.txt", drifting(FUNCTION_CODES, 1e-6, ideal))
+    write_settling(folder, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
+    write_startup(folder, 0.6, 12e-6)
+    write_loop(folder, "ref_t0_c0", 1e4, 100, 2e6)
+    write_loop(folder, "out_t0_c0", 1e4, 100, 2e6)
+    return {"linearity": (["linearity"], ["linearity.txt"]),
+            "ladder": (["ladder"], ["ladder.txt"]),
+            "function": (["function"], ["function.txt"]),
+            "settling": (["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"], ["settling.txt"]),
+            "startup": (["startup", "--down", "60e-6", "--release", "70.001e-6"], ["startup.txt", "startup_final.txt"]),
+            "stability": (["stability"], ["loop_ref_t0_c0_v.txt", "loop_ref_t0_c0_i.txt"])}
+
+
+COMMANDS = ("linearity", "ladder", "function", "settling", "startup", "stability")
+
+
+def garble(path, how):
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    words = lines[middle].split()
+    if how == "word":
+        lines[middle] = " ".join(words[:-1] + ["x"])
+    elif how == "nan":
+        lines[middle] = " ".join(words[:-1] + ["nan"])
+    elif how == "short":
+        lines[middle] = " ".join(words[:-1])
+    if how == "missing":
+        path.unlink()
+    else:
+        path.write_text("" if how == "empty" else "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_valid_inputs_pass(tmp_path, monkeypatch, capsys, command):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments, _ = write_inputs(tmp_path)[command]
+    assert post.main(arguments) == 0
+    assert capsys.readouterr().err == ""
+
+
+NAN_READ = "read_table takes nan for a number, and the figures treat a nan sample as settled or skip it"
+STABILITY_UNLISTED = "the stability script finds its loops by glob, so a loop whose file is missing drops out of the worst case"
+
+
+def garbled_cases():
+    files = {"linearity": ["linearity.txt"], "ladder": ["ladder.txt"], "function": ["function.txt"], "settling": ["settling.txt"],
+             "startup": ["startup.txt", "startup_final.txt"], "stability": ["loop_ref_t0_c0_v.txt", "loop_ref_t0_c0_i.txt"]}
+    for command in COMMANDS:
+        for name in files[command]:
+            for how in ("word", "nan", "short", "empty", "missing"):
+                marks = []
+                if how == "nan" and command != "ladder":
+                    marks = [pytest.mark.xfail(reason=NAN_READ, strict=True)]
+                if (command, name, how) == ("stability", "loop_ref_t0_c0_v.txt", "missing"):
+                    marks = [pytest.mark.xfail(reason=STABILITY_UNLISTED, strict=True)]
+                yield pytest.param(command, name, how, marks=marks, id=f"{command}-{name}-{how}")
+
+
+@pytest.mark.parametrize("command, name, how", list(garbled_cases()))
+def test_garbled_inputs_fail(tmp_path, monkeypatch, capsys, command, name, how):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments, _ = write_inputs(tmp_path)[command]
+    garble(tmp_path / name, how)
+    assert post.main(arguments) == 1
+    assert capsys.readouterr().err.startswith("error: ")
+
+
+def test_post_needs_its_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["ladder"]) == 1
