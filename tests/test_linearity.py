@@ -66,7 +66,8 @@ def test_full_scale_counts_the_offset():
     assert linearity.analyse(ramp(0.012)).full_scale_v == pytest.approx(256 * (1.2 * 255 / 256 + 0.012) / 255)
 
 
-@pytest.mark.parametrize("volts", [ramp()[:255], ramp()[:-1] + [math.nan], list(reversed(ramp())), ramp()[:-1] + ["1.2"]])
+@pytest.mark.parametrize("volts", [ramp()[:255], ramp() + [1.2], ramp()[:-1] + [math.nan], list(reversed(ramp())), [0.6] * 256,
+                                   ramp()[:-1] + ["1.2"]])
 def test_bad_curves_fail(volts):
     with pytest.raises(linearity.LinearityError):
         linearity.analyse(volts)

@@ -122,3 +122,56 @@ def test_excursion_takes_either_side():
     assert measure.excursion(times, [0.6, 0.55, 0.68, 0.6, 0.6], 0.0, 4.0, 0.6) == pytest.approx(0.08)
     assert measure.excursion(times, [0.6, 0.68, 0.52, 0.6, 0.6], 0.0, 4.0, 0.6) == pytest.approx(0.08)
     assert measure.excursion(times, [0.6, 0.68, 0.52, 0.6, 0.6], 2.5, 4.0, 0.6) == pytest.approx(0.0)
+
+
+def test_table_rows_must_have_exactly_their_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("1 2 3\n4 5 6 7\n")
+    with pytest.raises(measure.MeasureError, match="expected 3 numbers, found 4"):
+        measure.read_table(path, 3)
+    path.write_text("1 2 3\n\n4 5 6\n")
+    assert measure.read_table(path, 3) == [[1, 2, 3], [4, 5, 6]]
+
+
+def test_settling_interpolates_the_last_exit():
+    # the band of 0.1 around 1 is left for the last time between 1 and 2 s, at 1.8 s
+    assert measure.settling_time([0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 1.0, 1.0], 0.0, 1.0, 0.1) == pytest.approx(1.8)
+    assert measure.settling_time([0.0, 1.0, 2.0, 3.0], [2.0, 1.5, 1.0, 1.0], 0.0, 1.0, 0.1) == pytest.approx(1.8)
+
+
+def test_settling_counts_the_sample_at_the_start():
+    assert measure.settling_time([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 1.0], 0.0, 1.0, 0.1) == pytest.approx(0.9)
+    assert measure.settling_time([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 1.0], 0.5, 1.0, 0.1) == 0.0
+
+
+@pytest.mark.parametrize("end, settles", [(1.09, True), (1.11, False), (0.89, False)])
+def test_settling_needs_the_end_inside_the_band(end, settles):
+    times, values = [0.0, 1.0, 2.0], [0.0, 1.0, end]
+    if settles:
+        assert measure.settling_time(times, values, 0.0, 1.0, 0.1) == pytest.approx(0.9)
+    else:
+        with pytest.raises(measure.MeasureError, match="ends"):
+            measure.settling_time(times, values, 0.0, 1.0, 0.1)
+
+
+@pytest.mark.parametrize("band", [0.0, -1e-3])
+def test_settling_band_must_be_positive(band):
+    with pytest.raises(measure.MeasureError, match="band"):
+        measure.settling_time([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.0, 1.0, band)
+
+
+def test_phase_margin_needs_distinct_frequencies():
+    frequencies, gains = two_pole(1e4, 100, 2e6)
+    frequencies[100] = frequencies[99]
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.phase_margin(frequencies, gains)
+
+
+def test_phase_margin_unwraps_past_180_degrees():
+    # three poles, so the phase passes -180 degrees before the crossing and the margin is negative
+    frequencies = [10 ** (index / 40) for index in range(400)]
+    gains = [1e4 / ((1 + 1j * f / 100) * (1 + 1j * f / 1e4) ** 2) for f in frequencies]
+    margin, crossing = measure.phase_margin(frequencies, gains)
+    expected = 180 - math.degrees(math.atan(crossing / 100) + 2 * math.atan(crossing / 1e4))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert margin < -20

@@ -237,6 +237,10 @@ def test_sequences_keep_their_timing():
     assert sequence.LINEARITY.stop_s == pytest.approx(128e-6)
     assert sequence.TRIM.stop_s == pytest.approx(32e-6)
     assert sequence.FUNCTION.stop_s == pytest.approx(20e-6)
+    assert sequence.LINEARITY.options == sequence.TRIM.options == (("method", "gear"), ("trtol", 30))
+    assert sequence.FUNCTION.options == ()
+    assert [(steps.edge_s, steps.step_s) for steps in (sequence.FUNCTION, sequence.LINEARITY, sequence.TRIM)] == \
+        [(1e-9, 10e-9), (2e-9, 100e-9), (2e-9, 100e-9)]
 
 
 def test_trim_staircase_gives_every_reading_the_procedure_needs():
@@ -272,14 +276,14 @@ def test_function_from_a_staircase(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     def value(code):
-        return ideal(code) + (-0.6 * LSB if code == 170 else 0.0)
+        return ideal(code, 0.003) + (-0.6 * LSB if code == 170 else 0.0)
 
     write_staircase(tmp_path / "function.txt", drifting(FUNCTION_CODES, 1e-6, value))
     assert post.main(["function"]) == 0
     printed = printed_figures(capsys)
     assert printed["max_error_lsb"] == pytest.approx(0.6, abs=0.01)
-    assert printed["out_code255_v"] == pytest.approx(ideal(255), abs=1e-5)
-    assert printed["out_code0_mv"] == pytest.approx(0, abs=1e-3)
+    assert printed["out_code255_v"] == pytest.approx(ideal(255, 0.003), abs=1e-5)
+    assert printed["out_code0_mv"] == pytest.approx(3.0, abs=1e-3)
 
 
 def test_ladder_from_a_sweep(tmp_path, monkeypatch, capsys):
@@ -401,3 +405,94 @@ def test_garbled_inputs_fail(tmp_path, monkeypatch, capsys, command, name, how):
 def test_post_needs_its_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["ladder"]) == 1
+
+
+def test_staircase_refuses_a_reading_before_the_waveform():
+    rows = [row for row in drifting(range(64), 0.5e-6, ideal) if row[0] > 0.4895e-6]
+    with pytest.raises(measure.MeasureError, match="no samples around"):
+        post.staircase(rows, sequence.TRIM)
+
+
+def test_staircase_refuses_times_that_fall():
+    rows = drifting(range(64), 0.5e-6, ideal)
+    rows[10], rows[11] = rows[11], rows[10]
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        post.staircase(rows, sequence.TRIM)
+
+
+def write_levels(folder, out, vref):
+    """OUT and VREF against time, every nanosecond to 6.5 us, in the settling bench's columns."""
+    lines = []
+    for step in range(6501):
+        time = step * 1e-9
+        lines.append(f"{time:.9e} {out(time):.12e} {time:.9e} {vref(time):.12e}")
+    (folder / "settling.txt").write_text("\n".join(lines) + "\n")
+
+
+def steps(time):
+    return 1.195 if 2e-6 <= time < 3.5e-6 or time >= 5e-6 else 0.0
+
+
+def test_settling_bands_are_half_and_quarter_lsb(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def tail(time, start, band):
+        since = time - start
+        return 0.0 if since < 0 else (band + 0.0015) * LSB if since < 150e-9 else (band - 0.0015) * LSB if since < 300e-9 else 0.0
+
+    write_levels(tmp_path, lambda time: steps(time) + (tail(time, 2e-6, 0.5) if time < 3.5e-6 else 0.0),
+                 lambda time: 0.6 + tail(time, 5e-6, 0.25))
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    printed = settling_printed(capsys)
+    assert printed["rise_ns"] == pytest.approx(149.5, abs=0.6)
+    assert printed["fall_ns"] == pytest.approx(0, abs=1e-6)
+    assert printed["vref_recovery_ns"] == pytest.approx(149.5, abs=0.6)
+
+
+def test_settling_final_level_is_the_last_20_ns(tmp_path, monkeypatch, capsys):
+    # a 1 mV blip 25 to 35 ns before the stop would shift a longer final window
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def vref(time):
+        dip = 0.07 * math.exp(-(time - 5e-6) / 10e-9) if time >= 5e-6 else 0.0
+        return 0.6 - dip + (0.001 if 6.465e-6 <= time < 6.475e-6 else 0.0)
+
+    write_levels(tmp_path, steps, vref)
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    printed = settling_printed(capsys)
+    assert printed["vref_excursion_mv"] == pytest.approx(70, abs=0.05)
+    assert printed["vref_recovery_ns"] == pytest.approx(10 * math.log(0.07 / (LSB / 4)), abs=0.5)
+
+
+def write_startup_levels(folder, final, ramp, release):
+    """Code 128 reached ramp after the supply ramp and release after PD is let go at 70 us."""
+    (folder / "startup_final.txt").write_text(f" 0.0 {final}\n")
+    lines = []
+    for step in range(1201):
+        time = step * 0.1e-6
+        if time < 60e-6:
+            value = 0.0 if time < ramp else final + 0.5015 * LSB if time < ramp + 1e-6 else final + 0.4985 * LSB
+        else:
+            value = 0.0 if time < 70e-6 + release else final
+        lines.append(f" {time:.9e} {value:.9f}")
+    (folder / "startup.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("ramp, release", [(3e-6, 5e-6), (8e-6, 2e-6)])
+def test_startup_takes_the_later_event_and_a_half_lsb_band(tmp_path, monkeypatch, capsys, ramp, release):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_startup_levels(tmp_path, 0.6, ramp, release)
+    assert post.main(["startup", "--down", "60e-6", "--release", "70e-6"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["ramp_us"] == pytest.approx(1e6 * ramp + 0.95, abs=0.06)
+    assert printed["release_us"] == pytest.approx(1e6 * release, abs=0.01)
+    assert printed["time_us"] == pytest.approx(max(printed["ramp_us"], printed["release_us"]))
+
+
+def test_stability_needs_both_injections_at_the_same_points(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_loop(tmp_path, "ref_t0_c0", 1e4, 100, 2e6)
+    current = tmp_path / "loop_ref_t0_c0_i.txt"
+    current.write_text("\n".join(current.read_text().splitlines()[:-1]) + "\n")
+    assert post.main(["stability"]) == 1
+    assert "different frequency points" in capsys.readouterr().err

@@ -77,6 +77,9 @@ def test_choice_names_its_bracket():
     choice = trim.choose(fs_sweep(1.2 - 0.002, 1.2 + 0.0035), 1.8)
     assert (choice.code, choice.below, choice.above) == (20, 20, 21)
     assert choice.full_scale_v == pytest.approx(1.198, abs=1e-9)
+    choice = trim.choose(fs_sweep(1.2 - 0.0035, 1.2 + 0.002), 1.8)
+    assert (choice.code, choice.below, choice.above) == (21, 20, 21)
+    assert choice.full_scale_v == pytest.approx(1.202, abs=1e-9)
 
 
 def test_full_scale_counts_offset():
