@@ -10,9 +10,11 @@ The core locked at 13 nA when the triode device XMR had the same size as the dio
 
 The VCORE sink first copied XMD, whose saturation voltage of about 0.25 V is above VCORE, so it sat in triode. It now copies the weak-inversion device XM1.
 
-Stacked drain-source drops with a negative temperature coefficient could not be made to work at a few microamps and 0.2 V. With their gates at VCORE the devices need a W/L in the thousands, and with their gates at a higher bias the drops rise with temperature. VCORE is instead two stacked differences between a regular and an lvt nfet gate-source voltage, VCORE = 2 (VGS,regular - VGS,lvt). The threshold difference falls by about 0.2 mV/K and the PTAT term of the current-density ratio rises, so VCORE stays within 0.96% of its 27 C value from -40 to 125 C (ref_core_dc bench, tt, ss and ff). The PTAT step of the unequal pair and the triode current source are as planned. This departs from the specification's description of the core and stands in signoff/pending.
+VCORE first came from two stacked differences between a regular and an lvt nfet gate-source voltage on their own branch, so the PTAT step of the unequal pair only set the current and never reached VCORE. The diode stack now sits on the drain of the triode device XMR itself, whose drain-source voltage is the step n VT ln 8 (57 to 89 mV from -40 to 125 C). Two regular diodes up and two lvt diodes down add drops that fall by about 0.2 mV/K, so VCORE = VDS(XMR) + 2 (VGS,regular - VGS,lvt). XMR is 6/8 instead of 4/8, because it now carries 1.5 times the core current. ref_core_dc reads VCORE of 0.215 to 0.233 V and a drift of at most 0.41% from -40 to 125 C at ss, tt and ff, and the drift bench of the whole DAC reads 0.42% at tt, 0.41% at ss_cold and 0.44% at ff_hot.
 
-One regular/lvt pair gave only 0.12 to 0.16 V at its zero-TC point. Two pairs are stacked, with short lvt devices (L = 0.5), to reach about 0.225 V.
+A replica of XMR with the same gate was tried first, as the plan suggests. Its current was the difference of two mirrors, so their supply tracking reached VCORE through its drain-source voltage (1.5 %/V at tt and 2.8 %/V at ss_cold), and its step read 4 mV high. A single regular/lvt pair on the step cannot reach 0.20 V at zero temperature coefficient, because at equal current density the threshold difference hardly moves with temperature, so two pairs are stacked.
+
+Adding the step raised the top of the stack to 1.41 V at a 1.62 V supply, and the supply sensitivity at ss_cold rose to 1.1 %/V because XMP4 came close to triode. XMP4 went from two pfet units to one, the VCORE sink from one copy of XM1 to half of one, and the regular diodes to 128/1, which brings it to 0.53 %/V. With regular and lvt devices both at L = 0.5 the temperature curve was bowl-shaped (about ±1%); regular at L = 1 with lvt at L = 0.6 keeps the bow near 1 mV.
 
 The supply sensitivity of VCORE was 4 to 25 %/V at first. The drain of XM2 followed VDD one for one through DIBL, and XMP4 was close to triode at ss_cold. A cascode XMC2 on XM2, a 32 um pfet unit and wider stack devices bring it to 0.62 %/V at ss.
 
@@ -28,7 +30,9 @@ A self-biased PMOS cascode did not fit, because the stack needs 1.7 V at ss_cold
 
 With the real trim string (561 units, about 285 kOhm) the reference loop had only 32 to 39 deg at every corner and VREF took up to 320 ns to recover from a 0 to 255 step. The string's distributed RC and its pass tree cost 53 to 57 deg at the 7 to 8 MHz crossover. Two MIM capacitors now bridge the string at its middle tap, in the inverse ratio of the resistance they bridge, so the divider is flat in frequency. The ref_amp_loop bench then gives 73 deg worst case and 97 ns recovery at tt.
 
-The ladder loaded by out_gain draws up to 71 uA from VREF (code 213), not the 30 uA of the plan, because the out_gain input divider loads the ladder output. ref_amp sources it from a PMOS stage with no limit, and its closed-loop output resistance is 1 to 4.4 Ohm (ref_amp_loop, all five corners).
+The ladder loaded by out_gain draws up to 71 uA from VREF (code 213), not the 30 uA of the plan, because the out_gain input divider loads the ladder output. ref_amp sources it from a PMOS stage with no limit, and its closed-loop output resistance is 1 to 4.4 Ohm (ref_amp_loop, all five corners, before the VREF reservoir was added).
+
+With 1 ns gate edges a full-scale step pulled VREF from -654 to +306 mV at tt, because the switches draw about 3 pC from it within 2 ns. The ladder_driver edges of 13 to 27 ns alone brought this to -126/+82 mV on the rising step and -156/+102 mV on the falling one (settling bench, tt). A 5 pF MIM reservoir at the ref_amp output, with the VREF gate's fall slowed to 27 ns, holds VREF within 69 mV at tt and recovers within 131 ns, and costs about 7 deg of reference-loop margin (58 deg at tt, 55.6 deg at ff_cold). 10 pF held the excursion near 50 mV but left 47 deg, and 10 pF behind 1 kOhm gave 109 mV, so 5 pF was kept. The 60 mV and 60 deg design targets are both missed by a few units at tt.
 
 ## Output buffer
 
@@ -36,7 +40,11 @@ A simple PMOS pair with a cascoded NMOS mirror load gave a code-8 error of 0.64 
 
 The systematic offset reached 4.4 mV at ss_cold, and the fall to code 0 took 1.1 us. The folding sinks sat near their saturation voltage, L = 0.5 cascodes added drain-induced offset, and the diode-side cascode went into triode. L = 1 NMOS cascodes, wider PMOS loads and a longer bias diode bring the offset to 1.2 mV or less at nominal bias.
 
-With the real out_gain divider the margin was only 46 to 57 deg, because each res_high_po unit carries about 0.1 pF to substrate. A 0.2 pF MIM lead capacitor from OUT to INN inside out_amp restores it. If out_gain ever gets its own lead capacitor, this one must go.
+With the real out_gain divider the margin was only 46 to 57 deg, because each res_high_po unit carries about 0.1 pF to substrate. A 0.2 pF MIM lead capacitor from OUT to INN inside out_amp restored it on paper, but it sat on the amplifier side of the loop break and hid the real margin. The lead capacitor now sits in out_gain across the top feedback arm, and the loop is measured with both injections at the out_amp output. Measured that way the crossover was 12 to 26 MHz and the margin 39 to 65 deg (40 deg at ss_cold, code 0), because the lead zero raised the feedback factor near crossover. A 0.58 pF Miller capacitor and a 0.39 pF lead capacitor give 56 to 79 deg (out_amp_loop, every corner).
+
+OUT overshot by about 400 mV on a step from code 8 to 255. The pull-down switched off during the up-slew, its gate fell to about 0.14 V, and the pull-up stayed at full current for about 27 ns after OUT reached its target. A floor (XMPF, XMN9, XMNF) now holds the idle pull-down near 4 uA while OUT slews up. It cut the overshoot from 420 to 200 mV, and the new compensation removed the rest (out_amp_step, at most 32 mV over every corner). A pull-up floor for the falling edge was tried and dropped, because it fought the pull-down at code 0 and stretched the fall to code 0 from 139 to 410 ns.
+
+The output offset was set by the PMOS loads and the input pair, not the folding sinks. Seeded device pairs at tt gave 1.0 mV of VGS mismatch for the 80/1 pair, 1.22 mV for the 40/1 loads and 0.25 mV for the 80/4 sinks, which count 2.25 times at the input. The pair is now 160/1, the loads 80/2 and the sinks 80/8, and the offset at OUT is 6.92 mV sigma over 30 samples at tt (out_amp_loop), against 12.0 mV before. A 160/2 pair cut the margin to 47 deg and the crossover at ss_hot and minimum bias to 4.04 MHz.
 
 The crossover was 4.1 MHz at ss_hot and minimum bias. The tail went from 4 to 5 times IB, the pair from 60 to 80 um, and the Miller capacitor from 0.4 to 0.24 pF.
 
@@ -48,6 +56,12 @@ The plan asked for 64 geometric taps built from one short device, which cannot b
 
 The taps sit near VCORE, where a pfet_01v8 never conducts, so the tree is NMOS pass gates only instead of transmission gates.
 
+The switches were first left in series with full-length 2R legs, which left 0.020 LSB of systematic DNL at tt and 0.044 LSB at ss, 1.62 V, 125 C with low R. Each leg unit is now 0.045 um shorter than a series unit (56.6 ohm/um at tt), which takes out 5.1 ohm of the switches' mean on-resistance of 5.3 ohm at tt. ladder_dc then reads 0.0008 LSB at tt and at most 0.011 LSB at ss_hot.
+
+The break-before-make driver first switched its gates in about 1 ns and held the termination switch on with its gate on VDD. At ff, 1.98 V, -40 C that rail-held switch stopped every operating point of the whole macro. The drivers are now the cell ladder_driver, nine of them, the ninth with its input on VSS driving a termination leg built like the others. The psrr, startup and stability benches now converge at ff_cold.
+
+With slow gate edges the driver's cross-coupled NOR gates released each switch when the other gate passed mid-supply. At ff, 125 C both switches of a leg then conducted together and VREF fell 476 mV on the falling step. Each NOR now senses the other gate through a strong nfet and a weak pfet, so it waits for that gate to fall near 0.4 V, and the same step reads 85 mV.
+
 The first VREF switches (nfet_01v8_lvt, 200 um) left 0.058 LSB of systematic DNL at ss, 1.62 V, 125 C with low resistors, against a budget of 0.05 LSB (ladder_dc bench, mismatch off). At the slow hot corner the lvt switch, with its source at 0.6 V, was 14 Ohm against 10 Ohm for the VSS switch. A 300 um VREF switch makes the two equal there. The same bench then reads 0.044 LSB at that crossing and 0.020 LSB at tt. The termination leg carries an always-on switch of the VSS switch's size.
 
 ## Simulation
@@ -58,12 +72,18 @@ With trapezoidal integration and 100 ns steps this staircase misread single code
 
 At ff, 1.98 V, -40 C the staircase took three times as long as at tt, and the first whole run would have needed well over two hours. The ladder's gates there need about 17 Newton iterations a time point with 20 ns input edges and about 10 with 2 ns edges, so the staircases now use 2 ns edges. A trtol of 30 thins the time points between codes. With both, 16 codes take 17 s at ff_cold and 3 s at tt, and codes 64 to 127 still agree with operating points within 0.01 LSB at tt.
 
+KLU is the matrix solver of every bench (the `options` of signoff/toprung.toml). The function bench at ss_cold read the same error with and without it, 0.0081449 LSB, and no bench runs .noise, where KLU fails.
+
 ## Mismatch
 
-In the first whole run the output offset at code 0 spread from -39 to +31 mV over the 30 mismatch samples at tt (linearity bench). The out_amp input offset is multiplied by 6, because the input divider of 1/3 and the gain of 6 stand where a plain gain of 2 would multiply it by 2. One sample with -39 mV clipped code 8 at 0 V, so the endpoint line was wrong and its DNL and INL read 1.77 LSB. The folding sinks of out_amp were the main contributor. At the same W/L, 80/4 in place of 20/1 brings the output offset of out_amp alone from 19 to 10.6 mV sigma (24 seeds at tt, offset at code 128). A wider pair or longer loads would bring it to 5 to 8 mV but cost 7 to 25 deg of margin and up to 1.5 us of settling at ff_cold, so they were not taken. The trim takes the offset into full scale, so code 255 is right after trim and the error lands at the bottom codes; linearity prints it as offset_mv and the error of codes 0 to 7 as low_code_error_lsb.
+In the first whole run the output offset at code 0 spread from -39 to +31 mV over the 30 mismatch samples at tt (linearity bench). The out_amp input offset is multiplied by 6, because the input divider of 1/3 and the gain of 6 stand where a plain gain of 2 would multiply it by 2. One sample with -39 mV clipped code 8 at 0 V, so the endpoint line was wrong and its DNL and INL read 1.77 LSB. The folding sinks of out_amp were the main contributor. At the same W/L, 80/4 in place of 20/1 brings the output offset of out_amp alone from 19 to 10.6 mV sigma (24 seeds at tt, offset at code 128). A wider pair or longer loads would bring it to 5 to 8 mV but cost 7 to 25 deg of margin and up to 1.5 us of settling at ff_cold with the first compensation, so they were not taken then. With the output loop recompensated they were taken (see Output buffer). The trim takes the offset into full scale, so code 255 is right after trim and the error lands at the bottom codes; linearity prints it as offset_mv and the error of codes 0 to 7 as low_code_error_lsb.
 
-## Open failures of the whole run
+## Layout
 
-At ff, 1.98 V, -40 C every operating point of the whole macro fails both gmin and source stepping, and so does the ladder alone; ngspice then falls back to a transient operating point. In the stability and start-up benches that fallback lands in the reference's zero-current state, so their rows get no value there, while the transient benches at the same corner (function, linearity, settling) work. The ladder's gates at that corner also need about ten Newton iterations a time point. The cause is not found yet, and the rows stand in signoff/pending.
+The drawn ladder first failed LVS on the two wire-load capacitors of the schematic, which are ideal elements. They were removed once the layout existed, since its extraction brings its own (771 fF on VREF against the 0.3 pF estimate).
 
-The output loop has 43.8 deg at 4.9 MHz at ss_cold with the ladder at code 0, where OUT sits at 0 V and the class-AB stage is at the end of its range. At code 255 the same corner gives 59.8 deg. The cause is not analysed yet, and the row stands in signoff/pending.
+Magic extracts every finger of the switches as its own transistor, so the extracted ladder holds 378 transistors against 18. A ladder_dc sweep then takes 29 s against 5 s, and a linearity run of the whole DAC at tt 283 s against 167 s. The whole-DAC configuration therefore still simulates the ladder's schematic, which stands in signoff/pending.
+
+## Stability at the rails
+
+At ff_cold the systematic output offset is negative, so at ladder code 0 OUT rests on VSS and the output loop has a DC gain of 0.0002. There is no loop to measure there, and the stability bench's post script refused the run. The output loop is now measured at code 8, the lowest code that the linearity rows judge, and at codes 85 and 255. The reference loop keeps codes 0, 85 and 255.
