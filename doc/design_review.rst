@@ -120,3 +120,109 @@ Cases of the second review
      - Full scale taken from the slope hides an output offset that the gain of 6 multiplies, so the user gets it.
      - Full scale is 256 V(255)/255 in the trim procedure and in the trim and drift benches. Linearity keeps the endpoint line and prints the offset.
      - The trim bench and the drift bench use the new definition; linearity prints offset_mv. Trimmed full-scale error within ±0.25% at every corner with the offset included; offsets of -24 to +22 mV are printed by linearity.
+
+Findings of the review of the first whole circuit and of the revised plan
+--------------------------------------------------------------------------
+
+The results below come from single bench runs with ``signoff sim signoff/toprung.toml BENCH --corner CORNER`` on the schematic with every block in transistors (no mismatch unless stated), made on the commits that carry each fix, and from ``signoff run signoff/r2r_ladder.toml`` for the drawn ladder. Findings 23 and 27 are judged by the whole run recorded in doc/runs.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 15
+     - A rail-held termination switch stops every operating point of the macro at ff_cold.
+     - blocking
+     - Drivers moved to the cell ladder_driver, nine instances; the termination is a ninth leg built like the others.
+     - psrr, startup and stability at ff_cold.
+     - psrr 61.8 dB, startup 8.7 us (target 0.603 V), stability 55.6 deg (reference) and 56.4 deg (output), all at ff_cold with converged operating points.
+   * - 16
+     - The output lead capacitor inside out_amp bypasses the loop break.
+     - serious
+     - Lead capacitor in out_gain across the top feedback arm; both injections at the out_amp output; loop recompensated.
+     - stability at every corner; out_amp_loop at every corner and at ff, 1.62 V, 125 C.
+     - Output loop 67.5 deg at tt, 57.0 at ss_cold, 73.1 at ss_hot, 56.4 at ff_cold (whole DAC); out_amp_loop 58.0 to 79.1 deg over every corner. The 60 deg target is missed at ss_cold and ff_cold. The output loop is taken at code 8, because at code 0 OUT rests on VSS at ff_cold and no loop exists (doc/design-notes.md).
+   * - 17
+     - The PTAT step of the unequal pair does not reach VCORE.
+     - serious
+     - The diode stack sits on the triode device, so VCORE = VDS(XMR) + 2 (VGS,regular - VGS,lvt).
+     - ref_core_dc at every corner and at ff, 1.62 V; drift at tt, ss_cold and ff_hot.
+     - ref_core_dc prints the step (56 to 90 mV), the drops (126 to 177 mV) and VCORE (0.215 to 0.233 V) at -40, 27 and 125 C; VCORE drift at most 0.41%; drift bench 0.42% at tt, 0.41% at ss_cold, 0.44% at ff_hot.
+   * - 18
+     - Switch resistance not compensated in the 2R legs.
+     - serious
+     - Leg units 0.045 um shorter, taking out 5.1 ohm at tt.
+     - ladder_dc, mismatch off, every corner and the crossings.
+     - Systematic DNL 0.0008 LSB at tt, 0.0012 ss_cold, 0.011 ss_hot, 0.0077 ff_cold, 0.0034 ff_hot; crossings 0.022 (ss, 125 C, low R), 0.011 (ff, -40 C, high R), 0.013 (ff, 1.62 V, 125 C).
+   * - 19
+     - The output offset is multiplied by 6 and clips code 8 at 3.5 sigma.
+     - serious
+     - Larger pair, longer loads and sinks in out_amp.
+     - out_amp_loop at tt, 30 samples; linearity prints offset_mv at every corner.
+     - Offset at OUT 6.92 mV sigma against the 7 mV target (12.0 mV before).
+   * - 20
+     - Full-scale step glitch: VREF swings -654/+306 mV and OUT overshoots 410 mV.
+     - serious
+     - Controlled gate edges, VREF reservoir, pull-down floor in out_amp.
+     - settling prints overshoot_mv and vref_excursion_mv over 0 to 255, 255 to 0, 0 to 8, 8 to 255 and 255 to 8.
+     - Overshoot 0.8 mV at tt, 0.2 at ss_cold, 0.5 at ss_hot, 23 at ff_hot. VREF excursion 69 mV at tt, 87 at ss_cold, 70 at ss_hot, 85 at ff_hot, against the 60 mV target (missed).
+   * - 21
+     - The trim accepts an incomplete sweep and the quick search never fails.
+     - serious
+     - trim.choose needs all 64 readings; the quick search in benches/trim.inc stops the run unless codes N and N + 1 bracket the target.
+     - tests/cases/trim_missing_* and tests/test_trim.py; the quick search runs in every bench.
+     - The missing-reading cases fail as required. A bench run on a part forced out of range was not made.
+   * - 22
+     - Tests too loose to catch single-line changes.
+     - serious
+     - Cases on both sides of every limit, worst-of picks in both orders, staircase dwells that drift, garbled inputs for every post command.
+     - tests/ (183 tests, 8 listed misses).
+     - 119 of 128 one-line changes to toprung/ made by hand were caught; the 9 not caught do not change a result. The 8 listed misses are two faults in the measurement code that stay open: read_table accepts nan, and the stability post script does not list the loops it expects.
+   * - 23
+     - The sign-off run takes twice its time.
+     - serious
+     - ff_cold cured, KLU, code-8 output loop.
+     - whole run, doc/runs.md.
+     - See doc/runs.md.
+   * - 24
+     - A ninth leg with rail-tied gates still stops ff_cold.
+     - serious
+     - Ninth ladder_driver with D on VSS; no gate in the core is tied to a rail.
+     - As finding 15.
+     - As finding 15.
+   * - 25
+     - VREF excursion cannot be answered by the amplifier.
+     - serious
+     - Gate edges of 13 to 27 ns at tt, low-threshold break-before-make, 5 pF MIM reservoir in ref_amp.
+     - settling at every corner; ref_amp_loop.
+     - As finding 20; VREF recovery 131 ns at tt, 122 at ss_cold, 175 at ss_hot, 191 at ff_hot, so the 150 ns target is missed at the hot corners. ref_amp_loop margin 61.8 deg at tt, 62.3 at ss_hot, 60.0 at ff_hot.
+   * - 26
+     - Output overshoot is a large-signal fault.
+     - serious
+     - Floor current in the idle pull-down while slewing.
+     - out_amp_step at every corner and at ff, 1.62 V, 125 C.
+     - Overshoot at most 0.11 mV at tt, ss_cold and ss_hot, 29 mV at ff_cold, 24 mV at ff_hot and 32 mV at ff, 1.62 V, 125 C, against 60 mV.
+   * - 27
+     - Run time stays near 40 minutes with a 14-point trim search.
+     - serious
+     - As finding 23, with the nine-point search kept.
+     - whole run.
+     - See doc/runs.md.
+   * - 28
+     - Trim range crowded at the top.
+     - medium
+     - 311 units above the highest tap instead of 319.
+     - trim at tt.
+     - Trim code 36 at tt, 44 at ss, 28 at ff; trimmed error +0.05% and untrimmed (code 32) -1.86% at tt.
+   * - 29
+     - VREF resistance budget.
+     - minor
+     - ref_amp closed-loop output resistance at most 4.4 ohm.
+     - ref_amp_loop at tt, ss_hot and ff_hot.
+     - 1.03 ohm at tt, 1.69 at ss_hot, 4.33 at ff_hot with the reservoir in place. ss_cold and ff_cold were not run.
