@@ -1,5 +1,26 @@
 # Runs
 
+## Second round
+
+This round split the switch drivers into ladder_driver, drove the termination leg, compensated the switches in the 2R legs, rebuilt the reference core, the output loop and the trim rule, added the VREF reservoir, and drew the ladder core. Its whole run of `.ci/run`, in a fresh clone of commit 3c441dd with an empty HOME on this project's 8-core machine, is recorded below under "Whole run of the second round".
+
+Single bench runs with `signoff sim`, schematic, no mismatch, each run alone or beside up to seven others:
+
+| Bench | Corner | Wall time (s) | Note |
+|---|---|---|---|
+| ladder_dc | tt | 6.5 | schematic ladder; the extracted ladder takes 29 s |
+| psrr | ff_cold | 40 | operating points converge by dynamic gmin stepping, no transient fallback |
+| trim | tt | 31 | |
+| settling | ss_hot, ss_cold | 85, 102 | 9.5 us with five edges |
+| linearity | tt | 167 | KLU, run beside seven others |
+| linearity | tt | 283 | the same with the extracted ladder, run beside seven others |
+| linearity | ff_cold | 150 | KLU, run beside three others; 533 s in the first whole run |
+
+`signoff run signoff/r2r_ladder.toml` took 98 s on 8 cores before the layout existed, and 1130 s for its spec group on two cores with the extracted ladder (90 runs of ladder_dc).
+
+The crossings were run on ladder_dc (ss at 125 C with low R, ff at -40 C with high R, ff at 1.62 V and 125 C) with a configuration that added those corners and was not kept: systematic DNL 0.022, 0.011 and 0.013 LSB. ref_core_dc, ref_core_startup, out_amp_loop and out_amp_step were run at ff at 1.62 V and 125 C (doc/design_review.rst). The other blocks' shortest benches were not run at the crossings in this round.
+
+
 ## Whole sign-off run
 
 The figures in the README and in doc/design_review.rst come from one run of `.ci/run` on commit 71eaf7b, in a fresh clone with an empty HOME, on this project's 8-core machine. That run installs its Python packages, runs the tests, and then runs `signoff run signoff/toprung.toml` whole. It took 58 minutes and ended with SIGNOFF FAIL: the reference and output loop margins, the start-up time and its target got no value at ff_cold, where every operating point fails to converge, and the output loop margin was 43.8 deg at ss_cold. Those rows were not yet on the pending list and are now; every other row was met. The sign-off checks took 57 minutes of it.
