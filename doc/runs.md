@@ -21,7 +21,11 @@ Single bench runs with `signoff sim`, schematic, no mismatch, each run alone or 
 The crossings were run on ladder_dc (ss at 125 C with low R, ff at -40 C with high R, ff at 1.62 V and 125 C) with a configuration that added those corners and was not kept: systematic DNL 0.022, 0.011 and 0.013 LSB. ref_core_dc, ref_core_startup, out_amp_loop and out_amp_step were run at ff at 1.62 V and 125 C (doc/design_review.rst). The other blocks' shortest benches were not run at the crossings in this round.
 
 
-## Whole sign-off run
+## Whole run of the second round
+
+`.ci/run` was started at 14:25 on a fresh clone of commit 3c441dd with an empty HOME. It installed its Python packages, passed the tests (183 passed, 8 listed misses) and ran `signoff run signoff/r2r_ladder.toml` to SIGNOFF PASS in about 9 minutes: no DRC error, an LVS match, the extracted ladder's DNL within limits at its three corners with 30 samples (462 s), and the planted layout fault caught. `signoff run signoff/toprung.toml` had finished the function runs and was part way through the 150 linearity runs when the session ended, so its verdict was not seen. Linearity ran at about 195 s a run at tt with eight runs sharing the eight cores, against 119 s in the first whole run, which puts the whole run near 90 minutes. The slower gate edges and the VREF reservoir are the likely cause; this was not measured apart.
+
+## Whole sign-off run of the first round
 
 The figures in the README and in doc/design_review.rst come from one run of `.ci/run` on commit 71eaf7b, in a fresh clone with an empty HOME, on this project's 8-core machine. That run installs its Python packages, runs the tests, and then runs `signoff run signoff/toprung.toml` whole. It took 58 minutes and ended with SIGNOFF FAIL: the reference and output loop margins, the start-up time and its target got no value at ff_cold, where every operating point fails to converge, and the output loop margin was 43.8 deg at ss_cold. Those rows were not yet on the pending list and are now; every other row was met. The sign-off checks took 57 minutes of it.
 
