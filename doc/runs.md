@@ -27,7 +27,7 @@ The crossings were run on ladder_dc (ss at 125 C with low R, ff at -40 C with hi
 
 ## Whole sign-off run of the first round
 
-The figures in the README and in doc/design_review.rst come from one run of `.ci/run` on commit 71eaf7b, in a fresh clone with an empty HOME, on this project's 8-core machine. That run installs its Python packages, runs the tests, and then runs `signoff run signoff/toprung.toml` whole. It took 58 minutes and ended with SIGNOFF FAIL: the reference and output loop margins, the start-up time and its target got no value at ff_cold, where every operating point fails to converge, and the output loop margin was 43.8 deg at ss_cold. Those rows were not yet on the pending list and are now; every other row was met. The sign-off checks took 57 minutes of it.
+The first round's figures in doc/design_review.rst (findings 1 to 14) come from one run of `.ci/run` on commit 71eaf7b, in a fresh clone with an empty HOME, on this project's 8-core machine. That run installs its Python packages, runs the tests, and then runs `signoff run signoff/toprung.toml` whole. It took 58 minutes and ended with SIGNOFF FAIL: the reference and output loop margins, the start-up time and its target got no value at ff_cold, where every operating point fails to converge, and the output loop margin was 43.8 deg at ss_cold. Those rows were not yet on the pending list and are now; every other row was met. The sign-off checks took 57 minutes of it.
 
 An earlier whole run, on commit c968c1c, was stopped part way, because its linearity bench took 3.4 minutes a run at tt and far longer at ff, -40 C, which would have put the whole run beyond two hours. Its 57 linearity runs at tt and ss_cold led to the longer folding sinks in out_amp (see doc/design-notes.md). A second one, on commit 82e9ad0, was stopped when ff_cold runs took over 9 minutes each, which led to the faster staircase.
 
