@@ -375,7 +375,6 @@ def test_valid_inputs_pass(tmp_path, monkeypatch, capsys, command):
     assert capsys.readouterr().err == ""
 
 
-NAN_READ = "read_table takes nan for a number, and the figures treat a nan sample as settled or skip it"
 STABILITY_UNLISTED = "the stability script finds its loops by glob, so a loop whose file is missing drops out of the worst case"
 
 
@@ -386,8 +385,6 @@ def garbled_cases():
         for name in files[command]:
             for how in ("word", "nan", "short", "empty", "missing"):
                 marks = []
-                if how == "nan" and command != "ladder":
-                    marks = [pytest.mark.xfail(reason=NAN_READ, strict=True)]
                 if (command, name, how) == ("stability", "loop_ref_t0_c0_v.txt", "missing"):
                     marks = [pytest.mark.xfail(reason=STABILITY_UNLISTED, strict=True)]
                 yield pytest.param(command, name, how, marks=marks, id=f"{command}-{name}-{how}")

@@ -19,9 +19,12 @@ def read_table(path, columns):
             if len(words) != columns:
                 raise MeasureError(f"{path}:{number}: expected {columns} numbers, found {len(words)}")
             try:
-                rows.append([float(word) for word in words])
+                values = [float(word) for word in words]
             except ValueError as error:
                 raise MeasureError(f"{path}:{number}: can't read '{line.strip()}'") from error
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: '{line.strip()}' is not finite")
+            rows.append(values)
     if not rows:
         raise MeasureError(f"{path} holds no data")
     return rows
