@@ -182,8 +182,8 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - Tests too loose to catch single-line changes.
      - serious
      - Cases on both sides of every limit, worst-of picks in both orders, staircase dwells that drift, garbled inputs for every post command.
-     - tests/ (183 tests, 8 listed misses).
-     - 119 of 128 one-line changes to toprung/ made by hand were caught; the 9 not caught do not change a result. The 8 listed misses are two faults in the measurement code that stay open: read_table accepts nan, and the stability post script does not list the loops it expects.
+     - tests/ (190 tests, 1 listed miss).
+     - 119 of 128 one-line changes to toprung/ made by hand were caught; the 9 not caught do not change a result. The tests found two faults in the measurement code: read_table accepted nan, which is fixed, and the stability post script does not list the loops it expects, which stays open as one listed miss.
    * - 23
      - The sign-off run takes twice its time.
      - serious
