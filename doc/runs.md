@@ -23,7 +23,7 @@ The crossings were run on ladder_dc (ss at 125 C with low R, ff at -40 C with hi
 
 ## Whole run of the second round
 
-`.ci/run` was started at 14:25 on a fresh clone of commit 3c441dd with an empty HOME. It installed its Python packages, passed the tests (183 passed, 8 listed misses) and ran `signoff run signoff/r2r_ladder.toml` to SIGNOFF PASS in about 9 minutes: no DRC error, an LVS match, the extracted ladder's DNL within limits at its three corners with 30 samples (462 s), and the planted layout fault caught. `signoff run signoff/toprung.toml` had finished the function runs and was part way through the 150 linearity runs when the session ended, so its verdict was not seen. Linearity ran at about 195 s a run at tt with eight runs sharing the eight cores, against 119 s in the first whole run, which puts the whole run near 100 minutes (35 of the 150 linearity runs had finished 18 minutes after they began). The slower gate edges and the VREF reservoir are the likely cause; this was not measured apart.
+`.ci/run` was started at 14:25 on a fresh clone of commit 3c441dd with an empty HOME. It installed its Python packages, passed the tests (183 passed, 8 listed misses) and ran `signoff run signoff/r2r_ladder.toml` to SIGNOFF PASS in about 9 minutes: no DRC error, an LVS match, the extracted ladder's DNL within limits at its three corners with 30 samples (462 s), and the planted layout fault caught. `signoff run signoff/toprung.toml` had finished the function runs and was part way through the 150 linearity runs when the session ended, so its verdict was not seen. Linearity ran at about 195 s a run at tt with eight runs sharing the eight cores, against 119 s in the first whole run, which puts the whole run near 100 minutes (35 of the 150 linearity runs had finished 18 minutes after they began). In the 36 linearity runs that had finished (30 samples at tt, 6 at ss_cold), the largest DNL read 0.124 LSB, the largest INL 0.083 LSB, the largest output offset 11.6 mV, and the largest error of codes 0 to 7 3.5 LSB. The slower gate edges and the VREF reservoir are the likely cause; this was not measured apart.
 
 ## Whole sign-off run of the first round
 
