@@ -18,7 +18,7 @@ XRF6 FB VSS VSS sky130_fd_pr__res_high_po w=5.73 l=175
 
 * lead capacitor across the top arm
 * Each unit carries about 0.1 pF to substrate, which costs 25 to 30 deg at crossover without it.
-XCF OUT FB sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCF OUT FB sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, lead zero near 8 MHz against the 50 kOhm top arm
 
 * wire estimates
 CINP INP VSS 30f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of toprung was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below gives the failing case they worked out, its severity, the fix that the plan took, and the test or run in this project that covers it, with the result of that run. A second review of the plan added the cases at the end. Results name the bench, the corner and whether the figure is from the schematic (every block in transistors) or from a block testbench.
+The plan of toprung was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below gives the failing case they worked out, its severity, the fix that the plan took, and the test or run in this project that covers it, with the result of that run. A second review of the plan added the cases at the end. The results of findings 1 to 14 and of the second review's cases come from the first whole run (commit 71eaf7b); where a later finding changed the same figure, its row below gives the newer one. Results name the bench, the corner and whether the figure is from the schematic (every block in transistors) or from a block testbench.
 
 Findings of the first review
 ----------------------------
