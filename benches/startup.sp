@@ -5,8 +5,10 @@
 .include code_dc.inc
 XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac
 
-* supply from 0 over 10 us; power-down from 60 us, released at 70 us
-VRAMP vramp 0 dc 0 pwl(0 {-vdd} 10u 0)
+* supply from 0 over 10 us, set after the operating point; power-down from 60 us, released at 70 us
+* Keep the ramp flat until the target is taken: where that point falls back to a transient,
+* ngspice starts it from each source's value at time 0.
+VRAMP vramp 0 dc 0 pwl(0 0 10u 0)
 VPD pds 0 dc 0 pwl(0 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0)
 
 .include trim.inc
@@ -17,6 +19,10 @@ alter vcode dc = 128
 op
 let final = v(out)
 wrdata startup_final.txt final
+
+* ramp the supply from 0
+let ramp_start = -$corner_vdd
+alter @vramp[pwl] = [ 0 $&ramp_start 10u 0 ]
 save v(out)
 tran 20n 120u
 wrdata startup.txt v(out)

@@ -2,8 +2,9 @@
 
 .control
 * keep the corner
-op
-let corner_supply = v(vdd)
+* Read the supply from its source, not from an operating point: where the first point falls
+* back to a transient, a ramped supply reads its value at time 0 there.
+let corner_supply = @vsup[dc]
 set corner_vdd = $&corner_supply
 set corner_temp = $temp
 
