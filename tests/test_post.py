@@ -219,7 +219,7 @@ def bent(code):
 FUNCTION_CODES = (0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100)
 
 
-@pytest.mark.parametrize("steps, codes, dwell", [(sequence.LINEARITY, range(256), 0.5e-6), (sequence.TRIM, range(64), 0.5e-6),
+@pytest.mark.parametrize("steps, codes, dwell", [(sequence.LINEARITY, sequence.gray(256), 0.5e-6), (sequence.TRIM, range(64), 0.5e-6),
                                                  (sequence.FUNCTION, FUNCTION_CODES, 1e-6)], ids=["linearity", "trim", "function"])
 def test_staircase_reads_10_ns_before_each_change(steps, codes, dwell):
     readings = post.staircase(drifting(codes, dwell, bent), steps)
@@ -243,6 +243,13 @@ def test_sequences_keep_their_timing():
         [(1e-9, 10e-9), (2e-9, 100e-9), (2e-9, 100e-9)]
 
 
+def test_linearity_visits_every_code_once_one_bit_at_a_time():
+    codes = sequence.LINEARITY.codes
+    assert sorted(codes) == list(range(256))
+    assert codes[:5] == (0, 1, 3, 2, 6)
+    assert all(bin(previous ^ code).count("1") == 1 for previous, code in zip(codes, codes[1:]))
+
+
 def test_trim_staircase_gives_every_reading_the_procedure_needs():
     readings = post.staircase(drifting(range(64), 0.5e-6, lambda code: 1.0 * 1.005 ** code), sequence.TRIM)
     assert sorted(readings) == list(range(trim.CODES))
@@ -263,7 +270,7 @@ def test_linearity_from_a_staircase(tmp_path, monkeypatch, capsys):
     def value(code):
         return ideal(code, 0.005) + (0.3 * LSB if code == 77 else 0.0)
 
-    write_staircase(tmp_path / "linearity.txt", drifting(range(256), 0.5e-6, value))
+    write_staircase(tmp_path / "linearity.txt", drifting(sequence.LINEARITY.codes, 0.5e-6, value))
     assert post.main(["linearity"]) == 0
     printed = printed_figures(capsys)
     assert printed["dnl_max_lsb"] == pytest.approx(0.3, abs=0.01)
@@ -333,7 +340,7 @@ def test_settling_takes_the_worst_vref_edge_in_either_order(tmp_path, monkeypatc
 
 def write_inputs(folder):
     """Valid files for every post command, with the arguments that read them."""
-    write_staircase(folder / "linearity.txt", drifting(range(256), 0.5e-6, ideal))
+    write_staircase(folder / "linearity.txt", drifting(sequence.LINEARITY.codes, 0.5e-6, ideal))
     write_staircase(folder / "ladder.txt", [(code, ideal(code)) for code in range(256)])
     write_staircase(folder / "function.txt", drifting(FUNCTION_CODES, 1e-6, ideal))
     write_settling(folder, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])

@@ -40,11 +40,19 @@ class Sequence:
 FUNCTION = Sequence(codes=(0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100),
                     dwell_s=1.0e-6, edge_s=1.0e-9, read_s=20e-9, step_s=10e-9)
 
-# Every code in turn. ngspice's HSPICE mode solves each point of a .dc sweep from scratch, which costs
+
+def gray(count):
+    """Codes 0 to count - 1 in Gray order, one bit changing at each step."""
+    return tuple(index ^ (index >> 1) for index in range(count))
+
+
+# Every code once. ngspice's HSPICE mode solves each point of a .dc sweep from scratch, which costs
 # about a thousand Newton iterations here, so the sweep is a slow staircase in time instead.
 # 2 ns edges, because the ladder's gates at ff, -40 C take twice the Newton iterations with 20 ns edges.
+# Gray order, because in counting order a reading after a carry through five bits sat up to 0.04 LSB
+# from its settled value at tt, and the run took 13% longer.
 STAIRCASE = (("method", "gear"), ("trtol", 30))
-LINEARITY = Sequence(codes=tuple(range(256)), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)
+LINEARITY = Sequence(codes=gray(256), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)
 
 # every trim code in turn at code 255, for the trim testbench's readings
 TRIM = Sequence(codes=tuple(range(64)), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)
