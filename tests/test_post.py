@@ -119,7 +119,7 @@ def test_stability_reports_the_worst_margin(tmp_path, monkeypatch, capsys):
     write_loop(tmp_path, "ref_t0_c0", 1e4, 100, 20e6)
     write_loop(tmp_path, "ref_t63_c0", 1e4, 100, 1e6)
     write_loop(tmp_path, "out_t0_c0", 1e4, 100, 2e6)
-    assert post.main(["stability"]) == 0
+    assert post.main(["stability", "--loops", "ref_t0_c0,ref_t63_c0,out_t0_c0"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     near, _ = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 1e6) for frequency in frequencies()])
     far, _ = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 20e6) for frequency in frequencies()])
@@ -318,7 +318,7 @@ def test_stability_takes_the_worst_file_in_either_order(tmp_path, monkeypatch, c
     write_loop(tmp_path, "ref_b", 1e4, 100, 3e6)
     write_loop(tmp_path, "ref_c", 1e4, 100, far)
     write_loop(tmp_path, "out_a", 1e4, 100, 20e6)
-    assert post.main(["stability"]) == 0
+    assert post.main(["stability", "--loops", "ref_a,ref_b,ref_c,out_a"]) == 0
     printed = printed_figures(capsys)
     worst, _ = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 1e6) for frequency in frequencies()])
     best, crossing = measure.phase_margin(frequencies(), [two_pole(frequency, 1e4, 100, 20e6) for frequency in frequencies()])
@@ -345,8 +345,8 @@ def write_inputs(folder):
     write_staircase(folder / "function.txt", drifting(FUNCTION_CODES, 1e-6, ideal))
     write_settling(folder, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
     write_startup(folder, 0.6, 12e-6)
-    write_loop(folder, "ref_t0_c0", 1e4, 100, 2e6)
-    write_loop(folder, "out_t0_c0", 1e4, 100, 2e6)
+    for name in post.STABILITY_LOOPS:
+        write_loop(folder, name, 1e4, 100, 2e6)
     return {"linearity": (["linearity"], ["linearity.txt"]),
             "ladder": (["ladder"], ["ladder.txt"]),
             "function": (["function"], ["function.txt"]),
@@ -382,19 +382,13 @@ def test_valid_inputs_pass(tmp_path, monkeypatch, capsys, command):
     assert capsys.readouterr().err == ""
 
 
-STABILITY_UNLISTED = "the stability script finds its loops by glob, so a loop whose file is missing drops out of the worst case"
-
-
 def garbled_cases():
     files = {"linearity": ["linearity.txt"], "ladder": ["ladder.txt"], "function": ["function.txt"], "settling": ["settling.txt"],
              "startup": ["startup.txt", "startup_final.txt"], "stability": ["loop_ref_t0_c0_v.txt", "loop_ref_t0_c0_i.txt"]}
     for command in COMMANDS:
         for name in files[command]:
             for how in ("word", "nan", "short", "empty", "missing"):
-                marks = []
-                if (command, name, how) == ("stability", "loop_ref_t0_c0_v.txt", "missing"):
-                    marks = [pytest.mark.xfail(reason=STABILITY_UNLISTED, strict=True)]
-                yield pytest.param(command, name, how, marks=marks, id=f"{command}-{name}-{how}")
+                yield pytest.param(command, name, how, id=f"{command}-{name}-{how}")
 
 
 @pytest.mark.parametrize("command, name, how", list(garbled_cases()))
@@ -493,10 +487,29 @@ def test_startup_takes_the_later_event_and_a_half_lsb_band(tmp_path, monkeypatch
     assert printed["time_us"] == pytest.approx(max(printed["ramp_us"], printed["release_us"]))
 
 
+def test_stability_lists_the_bench_loops():
+    assert len(post.STABILITY_LOOPS) == 18
+    assert "ref_t31_c85" in post.STABILITY_LOOPS and "out_t63_c8" in post.STABILITY_LOOPS
+    assert "ref_t0_c8" not in post.STABILITY_LOOPS and "out_t0_c0" not in post.STABILITY_LOOPS
+
+
+@pytest.mark.parametrize("change", ["missing", "unlisted"])
+def test_stability_fails_on_a_missing_or_unlisted_loop(tmp_path, monkeypatch, capsys, change):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in post.STABILITY_LOOPS:
+        write_loop(tmp_path, name, 1e4, 100, 2e6)
+    if change == "missing":
+        (tmp_path / "loop_out_t63_c255_v.txt").unlink()
+    else:
+        write_loop(tmp_path, "out_t0_c0", 1e4, 100, 2e6)
+    assert post.main(["stability"]) == 1
+    assert ("no loop gain for out_t63_c255" if change == "missing" else "not listed: out_t0_c0") in capsys.readouterr().err
+
+
 def test_stability_needs_both_injections_at_the_same_points(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_loop(tmp_path, "ref_t0_c0", 1e4, 100, 2e6)
     current = tmp_path / "loop_ref_t0_c0_i.txt"
     current.write_text("\n".join(current.read_text().splitlines()[:-1]) + "\n")
-    assert post.main(["stability"]) == 1
+    assert post.main(["stability", "--loops", "ref_t0_c0"]) == 1
     assert "different frequency points" in capsys.readouterr().err

@@ -124,13 +124,26 @@ def startup_figures(arguments):
     emit(results)
 
 
+# loops of the stability bench: the reference loop at ladder codes 0, 85 and 255, the output loop at 8, 85
+# and 255, each at trim codes 0, 31 and 63
+STABILITY_LOOPS = tuple(f"{loop}_t{trim}_c{code}" for trim in (0, 31, 63)
+                        for loop, codes in (("ref", (0, 85, 255)), ("out", (8, 85, 255))) for code in codes)
+
+
 def stability_figures(arguments):
     worst = {}
-    files = sorted(glob.glob(str(folder() / "loop_*_v.txt")))
-    if not files:
-        raise measure.MeasureError("no loop_*_v.txt files in the run folder")
-    for voltage_file in files:
-        name = Path(voltage_file).name[len("loop_"):-len("_v.txt")]
+    expected = [name for name in arguments.loops.split(",") if name]
+    if not expected:
+        raise measure.MeasureError("no loops are listed")
+    found = {Path(path).name[len("loop_"):-len("_v.txt")] for path in glob.glob(str(folder() / "loop_*_v.txt"))}
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise measure.MeasureError(f"no loop gain for {', '.join(missing)}")
+    unlisted = sorted(found - set(expected))
+    if unlisted:
+        raise measure.MeasureError(f"loop gains that are not listed: {', '.join(unlisted)}")
+    for name in expected:
+        voltage_file = str(folder() / f"loop_{name}_v.txt")
         loop = name.split("_")[0]
         voltage = measure.read_table(voltage_file, 6)
         current = measure.read_table(voltage_file.replace("_v.txt", "_i.txt"), 6)
@@ -170,7 +183,7 @@ def main(argv=None):
     command("function", function_figures, "function.txt")
     command("settling", settling_figures, "settling.txt", times=("stop",), edges="")
     command("startup", startup_figures, "startup.txt", times=("down", "release"), final="startup_final.txt", expect=0.6, tolerance=0.03)
-    command("stability", stability_figures)
+    command("stability", stability_figures, loops=",".join(STABILITY_LOOPS))
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
