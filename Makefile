@@ -4,11 +4,11 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= tt
-BENCHES := function linearity trim drift psrr settling power stability startup
+BENCHES := function linearity trim drift psrr settling power stability startup model
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := cells/trim_string.sp benches/function.sp benches/linearity.sp
 
-.PHONY: setup layout build run test pytest signoff tables clean
+.PHONY: setup layout model build run test pytest signoff tables clean
 
 # set up the Python environment
 setup: $(BIN)/pytest
@@ -22,8 +22,15 @@ $(BIN)/pytest: requirements.txt
 layout: setup
 	$(BIN)/python layout/r2r_ladder.py
 
+# compile the Verilog-A model for ngspice
+model: build/models/toprung_dac.osdi
+
+build/models/toprung_dac.osdi: models/toprung_dac.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # regenerate the netlists that scripts write, and fail if they differ from the committed ones
-build: layout
+build: layout model
 	$(PYTHON) scripts/gen_trim_string.py
 	$(PYTHON) scripts/gen_code_benches.py
 	git diff --exit-code -- $(GENERATED)

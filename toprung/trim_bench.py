@@ -14,6 +14,10 @@ TRIM_SUPPLY_V = 1.8
 REPEAT_LIMIT_V = 0.5e-3
 
 
+# ngspice writes some errors, such as an unknown vector in an echo, to stderr
+FAILURE = re.compile(r"^\s*(Error|error:|Fatal)|simulation\(s\) aborted|Timestep too small|no such (command|variable|vector)")
+
+
 class BenchError(RuntimeError):
     """A simulation of the trim testbench failed."""
 
@@ -25,10 +29,15 @@ def environment(name):
     return value
 
 
-def circuit(folder, trim_sources):
-    """The netlist of one deck; both decks keep the same devices in the same order, so a mismatch draw is the same."""
+def write_top_level(folder):
+    """Copy the top level into the run folder without its includes, since the cells come from signoff's netlist."""
     top = re.sub(r"(?im)^\.include.*$", "", (ROOT / "cells" / "toprung_dac.sp").read_text())
     (folder / "toprung_dac.sp").write_text(top)
+
+
+def circuit(folder, trim_sources):
+    """The netlist of one deck; both decks keep the same devices in the same order, so a mismatch draw is the same."""
+    write_top_level(folder)
     inputs = (ROOT / "benches" / "dut.inc").read_text()
     inputs, count = re.subn(r"(?m)^VT(\d) t(\d)s 0 0$", lambda match: trim_sources[int(match[1])], inputs)
     if count != 6:
@@ -44,13 +53,13 @@ def circuit(folder, trim_sources):
                       *[f"VP{bit} d{bit}p 0 {{vdd}}" for bit in range(8)]])
 
 
-def simulate(folder, name, netlist, control):
+def simulate(folder, name, netlist, control, title="toprung trim"):
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* toprung trim, {name}\n{netlist}\n.control\n{control}\n.endc\n.end\n")
+    deck.write_text(f"* {title}, {name}\n{netlist}\n.control\n{control}\n.endc\n.end\n")
     print(f"running {deck.name}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line)]
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {deck.name}: {errors[:2] or done.returncode}")
     return done.stdout

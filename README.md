@@ -52,7 +52,7 @@ The settling bench also prints the overshoot of OUT (0.8 mV at tt, 23 mV at ff_h
 
 ## Getting started
 
-You need the SKY130 kit under $PDK_ROOT, ngspice 45, Magic, netgen, KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Its last line decides: only SIGNOFF PASS is signed off. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+You need the SKY130 kit under $PDK_ROOT, ngspice 45, OpenVAF, Magic, netgen, KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Its last line decides: only SIGNOFF PASS is signed off. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 On a fresh machine these two commands do all of the set-up:
 
@@ -69,7 +69,8 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 |---|---|
 | cells/ | The blocks and the top level |
 | benches/ | ngspice testbenches; function.sp and linearity.sp are written by scripts/gen_code_benches.py |
-| toprung/ | Measurements, the production trim procedure and the trim testbench |
+| toprung/ | Measurements, the production trim procedure, the trim testbench and the model testbench |
+| models/ | The Verilog-A model of the macro, compiled by `make model` |
 | scripts/ | Table sweeps and netlist generators |
 | layout/ | The gdstk script that draws the ladder core, and its plot |
 | tables/ | gm/ID, switch and inverter tables, written by scripts/sweep_tables.py |
@@ -80,3 +81,28 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 ## Trim
 
 The production trim reads the output at code 255 for every trim code at 27 C and 1.8 V. It ignores readings from the first one within 0.25 V of VDD, requires every step to raise full scale by 0.3% to 0.7%, needs two neighbouring readings that bracket 1.200 V, and keeps the code nearer to 1.200 V (the lower one on an exact tie). Anything else fails the part with a reason. toprung/trim.py implements the rule and toprung/trim_bench.py runs it against ngspice.
+
+## Model
+
+models/toprung_dac.va is a behavioural model of the macro with the pins of toprung_dac. `make model` compiles it with OpenVAF into build/models/toprung_dac.osdi, and a deck loads it with `pre_osdi` and places it as an N device whose parameters are set on its instance line. The model has no events. Each code, trim and power-down input passes through a tanh threshold at half the supply, and the buffer's two poles are two internal nodes with `ddt`.
+
+| Part | Equation | Parameters |
+|---|---|---|
+| Ladder | V(LAD) = VREF (weight0 D0 + ... + weight7 D7) + ladder_offset | weight0 to weight7, ladder_offset |
+| Reference | VREF = vcore string_units / (tap_units - T) (1 + drift), T the trim code | vcore, string_units, tap_units |
+| Drift | t1 dt + t2 dt² + s1 dv + s2 dv² + c dt dv, with dt and dv from 27 C and 1.8 V | vref_\* (relative), offset_\* (in volts) |
+| Buffer | gain V(LAD) + offset + drift, through two poles | gain, offset, pole_frequency, pole_q |
+| Output | that voltage behind output_resistance, or VSS behind powerdown_resistance while PD is high | output_resistance, powerdown_resistance |
+
+The testbench `model` (toprung/model_bench.py) fits every parameter from block runs at the corner it runs at, and keeps nothing between runs.
+
+| Block run | Circuit | Parameters |
+|---|---|---|
+| Ladder | r2r_ladder with its nine ladder_driver cells, loaded by out_gain, from an ideal 0.6 V VREF, at code 0, each single bit and code 255 | weights, ladder_offset |
+| Reference | ref_core, ref_amp and trim_string loaded by the ladder at code 255; trim codes 0 and 63 at 27 C and 1.8 V, trim code 36 at -40, 27 and 125 C, at 1.62 and 1.98 V, and at the corner | vcore, tap_units, vref drift |
+| Buffer | out_amp and out_gain biased by ref_core, LAD fed through 10 kOhm, into the rated load; at the levels of codes 255 and 8, with 100 uA more load, in power-down, and an AC sweep | gain, offset drift, output_resistance, powerdown_resistance, pole_frequency, pole_q |
+
+The bench then trims the model and the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads both at code 255 at the corner and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). It also prints the parameters, both trim codes, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 35 s at tt.
+
+Note the model's limits. Its two poles follow the buffer's small-signal response (10.9 MHz at a Q of 0.65 at tt), not the slewing of a large step. It does not clip at the rails, so a negative offset gives an output below VSS at code 0. VREF does not move with the ladder code, because it is read with the ladder at code 255. The ladder weights and the buffer gain are those of the corner, and are used unchanged at the trim conditions.
+

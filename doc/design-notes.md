@@ -87,3 +87,10 @@ Magic extracts every finger of the switches as its own transistor, so the extrac
 ## Stability at the rails
 
 At ff_cold the systematic output offset is negative, so at ladder code 0 OUT rests on VSS and the output loop has a DC gain of 0.0002. There is no loop to measure there, and the stability bench's post script refused the run. The output loop is now measured at code 8, the lowest code that the linearity rows judge, and at codes 85 and 255. The reference loop keeps codes 0, 85 and 255.
+
+## Model
+
+The first model bench runs printed their readings with echo, which rounds a vector to six significant digits, and at ss_cold the agreement read exactly 0% because both outputs printed as 1.19915 V. The bench now prints each reading with `print` of a `let` vector, which carries the ten digits that numdgt sets. At ss_cold the agreement then reads 0.0008%.
+
+The helper that runs ngspice for the trim and model benches searched only the standard output for errors, while ngspice writes some of them (an unknown vector in an echo, for example) to the standard error. The helper now searches both.
+
