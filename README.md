@@ -42,7 +42,7 @@ The figures below come from the schematic with every block in transistors, junct
 | Reference loop phase margin | at least 45 deg | 55.6 deg | ff_cold (58.0 tt) | met at the corners run |
 | Output loop phase margin | at least 45 deg | 56.4 deg | ff_cold (67.5 tt, 57.0 ss_cold, 73.1 ss_hot) | met at the corners run |
 | Start-up from supply ramp and power-down release | at most 50 us | 8.7 us | ff_cold | met at ff_cold |
-| Model full-scale agreement | within ±0.5% | model not built | | pending |
+| Model full-scale agreement | within ±0.5% | +0.0075% | ff_hot (0.0045% tt, 0.0008% ss_cold, 0.0015% ss_hot, 0.0031% ff_cold) | met at every corner |
 
 The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.119 LSB over 30 mismatch samples at tt, ss_cold and ff_hot (limit 0.5 LSB). The whole-DAC rows still simulate the ladder's schematic (see signoff/pending).
 
@@ -102,7 +102,9 @@ The testbench `model` (toprung/model_bench.py) fits every parameter from block r
 | Reference | ref_core, ref_amp and trim_string loaded by the ladder at code 255; trim codes 0 and 63 at 27 C and 1.8 V, trim code 36 at -40, 27 and 125 C, at 1.62 and 1.98 V, and at the corner | vcore, tap_units, vref drift |
 | Buffer | out_amp and out_gain biased by ref_core, LAD fed through 10 kOhm, into the rated load; at the levels of codes 255 and 8, with 100 uA more load, in power-down, and an AC sweep | gain, offset drift, output_resistance, powerdown_resistance, pole_frequency, pole_q |
 
-The bench then trims the model and the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads both at code 255 at the corner and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). It also prints the parameters, both trim codes, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 35 s at tt.
+The bench then trims the model and the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads both at code 255 at the corner and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). It also prints the parameters, both trim codes, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figures in Results come from `signoff sim signoff/toprung.toml model --corner CORNER --samples 0` at each corner on commit b9e8795, and both trims chose the same code at every corner (36 at tt, 44 at ss, 28 at ff).
+
+The planted fault trim_tap_on_wrong_node wires the tap of trim code 36 onto the node of code 40. On a patched copy at tt (signoff sim, not a whole signoff run) the trim bench refuses the step from code 35 to 36 (2.48%) and exits with an error, so the full-scale error row gets no figure, and the model bench reads the transistors trimmed to code 35, vref_v of 0.6122 V instead of 0.6003 V and a gain law error of -1.94%.
 
 Note the model's limits. Its two poles follow the buffer's small-signal response (10.9 MHz at a Q of 0.65 at tt), not the slewing of a large step. It does not clip at the rails, so a negative offset gives an output below VSS at code 0. VREF does not move with the ladder code, because it is read with the ladder at code 255. The ladder weights and the buffer gain are those of the corner, and are used unchanged at the trim conditions.
 
