@@ -72,6 +72,10 @@ With trapezoidal integration and 100 ns steps this staircase misread single code
 
 At ff, 1.98 V, -40 C the staircase took three times as long as at tt, and the first whole run would have needed well over two hours. The ladder's gates there need about 17 Newton iterations a time point with 20 ns input edges and about 10 with 2 ns edges, so the staircases now use 2 ns edges. A trtol of 30 thins the time points between codes. With both, 16 codes take 17 s at ff_cold and 3 s at tt, and codes 64 to 127 still agree with operating points within 0.01 LSB at tt.
 
+The CI run of commit 55ef290 ended with SIGNOFF FAIL in its spec group, and the part of its output that was kept does not name the row. Every bench without mismatch samples was then run at every corner with signoff sim, and only the start-up row at ss_cold had no value. The trimmed operating point at code 128 read 0 V, because that point fails every kind of stepping at ss_cold and ngspice then finds it by a transient from each source's value at time 0, where the start-up bench's supply ramp holds VDD at 0 V. The trim search also read the corner's supply from such a point. The search now reads the supply from its source (@vsup[dc]), and the start-up bench keeps its ramp flat at the full supply until the target is taken and then sets the ramp with `alter @vramp[pwl]`. At ss_cold the target then reads 0.602 V and start-up takes 10.04 us (signoff sim, schematic).
+
+In counting order, a staircase reading just after a carry through five bits (codes 48, 96, 192, 240) was still up to 0.037 LSB from its settled value, because VREF and the output buffer had not fully recovered from the larger glitch. The linearity staircase now visits the codes in Gray order, one bit changing at a time. At tt with no mismatch its DNL read 0.028 LSB against 0.043 in counting order, and the run took 77 s against 89 s (ngspice alone, 7,000 against 8,000 time points).
+
 KLU is the matrix solver of every bench (the `options` of signoff/toprung.toml). The function bench at ss_cold read the same error with and without it, 0.0081449 LSB, and no bench runs .noise, where KLU fails.
 
 ## Mismatch

@@ -18,8 +18,36 @@ Single bench runs with `signoff sim`, schematic, no mismatch, each run alone or 
 
 `signoff run signoff/r2r_ladder.toml` took 98 s on 8 cores before the layout existed, and 1130 s for its spec group on two cores with the extracted ladder (90 runs of ladder_dc).
 
-The crossings were run on ladder_dc (ss at 125 C with low R, ff at -40 C with high R, ff at 1.62 V and 125 C) with a configuration that added those corners and was not kept: systematic DNL 0.022, 0.011 and 0.013 LSB. ref_core_dc, ref_core_startup, out_amp_loop and out_amp_step were run at ff at 1.62 V and 125 C (doc/design_review.rst). The other blocks' shortest benches were not run at the crossings in this round.
+The crossings were run on ladder_dc (ss at 125 C with low R, ff at -40 C with high R, ff at 1.62 V and 125 C) with a configuration that added those corners and was not kept: systematic DNL 0.022, 0.011 and 0.013 LSB. The other blocks' shortest benches were run at the crossings on commit 7ec53ec, as recorded under "Crossings" below.
 
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, schematic, no mismatch, on commit 7ec53ec. ss at 1.62 V and -40 C is the ss_cold corner itself. ff at 1.62 V and 125 C is `signoff sim signoff/toprung.toml BENCH --corner ff_hot --at vdd=1.62`. ss with low R and ff with high R (at 1.62 V and 1.98 V, at -40 and 125 C) were run with ngspice on copies of the ss_cold and ff_hot decks that signoff wrote, with only the kit's resistor and capacitor corner files exchanged. ref_core holds no resistor, so its R crossings repeat its process corners.
+
+| Bench | Crossing | Figures |
+|---|---|---|
+| ref_core_dc | ff, 1.62 V | VCORE 0.2315 V, drift 0.40%, line 0.42 %/V, bias 4.6 to 5.1 uA |
+| ref_core_dc | ss_cold | VCORE 0.2154 V, drift 0.38%, line 0.53 %/V, XMS saturation margin 171 mV |
+| ref_core_startup | ff, 1.62 V, 125 C | ramp 7.5 us, power-down release 1.4 us |
+| ref_core_startup | ss, low R, -40 / 125 C | ramp 8.6 / 7.7 us, release 1.0 / 1.4 us |
+| ref_core_startup | ff, high R, -40 / 125 C | ramp 7.3 / 6.3 us, release 0.9 / 1.4 us |
+| ref_amp_loop | ff, 1.62 V, 125 C | margin 59.7 deg, output resistance 4.71 Ohm, recovery 110 ns, step recovery 157 ns |
+| ref_amp_loop | ss_cold | margin 62.9 deg, 1.12 Ohm, tail headroom 137 mV |
+| ref_amp_loop | ss, low R, -40 / 125 C | margin 55.4 / 55.8 deg, 1.35 / 2.80 Ohm, step recovery 95 / 160 ns |
+| ref_amp_loop | ff, high R, -40 / 125 C | margin 66.5 / 66.2 deg, 0.55 / 3.69 Ohm, step recovery 88 / 169 ns |
+| out_amp_loop | ff, 1.62 V, 125 C | margin 59.7 deg, crossover 7.2 MHz, code 8 error -0.0007 mV |
+| out_amp_loop | ss_cold | margin 59.1 deg, crossover 10.0 MHz, tail headroom 193 mV |
+| out_amp_loop | ss, low R, -40 / 125 C | margin 52.5 / 65.3 deg, slew 22.8 / 23.2 V/us up |
+| out_amp_loop | ff, high R, -40 / 125 C | margin 67.4 / 67.7 deg, slew 18.6 V/us down at 125 C |
+| out_amp_step | ff, 1.62 V, 125 C | overshoot 31.8 mV, settling 125 ns |
+| out_amp_step | ss_cold | overshoot 0.06 mV, settling 166 ns |
+| out_amp_step | ss, low R, -40 / 125 C | overshoot 29.3 / 23.9 mV, settling 109 / 123 ns |
+| out_amp_step | ff, high R, -40 / 125 C | overshoot 0.11 / 0.07 mV, settling 165 / 214 ns |
+
+Every block works at every crossing and every figure that is a row of the specification stays inside its limit. Three figures miss the architecture's design targets. The reference buffer's closed-loop output resistance is 4.71 Ohm at ff, 1.62 V, 125 C against 4.4 Ohm, which moves VREF by 0.33 mV over the ladder's 71 uA of load change, about 0.07 LSB of INL. The output loop's margin is 52.5 deg at ss with low R at -40 C and the reference loop's 55.4 deg, against the 60 deg target and above the 45 deg limit. They are listed in signoff/pending. trim_string has no bench of its own and is run inside ref_amp_loop.
+
+A part forced out of the trim range was run on a scratch copy of commit 7ec53ec whose trim string has 450 units above the top tap in place of 311, so that trim code 0 already gives 1.274 V at code 255. The function bench at tt stopped in its trim search with "trim code 0 reads 1.27386 V, not below the target 1.19531 V", and the trim bench exited with "no two neighbouring readings bracket 1.200 V (full scale 1.2789 to 1.5552 V)". Both benches gave no value, so their rows fail.
 
 ## Whole run of the second round
 
