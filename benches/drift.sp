@@ -13,6 +13,10 @@ VPD pds 0 0
 set trimmed = $trim_code
 alter vcode dc = 255
 
+* keep every point for the datasheet curves, one row each
+set appendwrite
+set wr_singlescale
+
 * at the trimmed code (-1 below), then with the trim forced to 0, 31 and 63, step through
 * temperature from 27 C; each point is a full operating point, so the list is kept short
 foreach forced -1 0 31 63
@@ -28,6 +32,9 @@ foreach forced -1 0 31 63
   foreach celsius 27 -40 -20 0 50 75 100 125
     option temp = $celsius
     op
+    let drift_trim = $applied
+    let drift_temp = $celsius
+    wrdata drift.txt drift_trim drift_temp v(out)
     if $celsius = 27
       let reference = v(out)
       set out_27 = "$&reference"

@@ -13,6 +13,7 @@ VPD pds 0 0
 alter vcode dc = 128
 alter vsup ac = 1
 ac dec 10 1 100meg
+wrdata psrr.txt vdb(out)
 meas ac gain_dc find vdb(out) at=1
 meas ac gain_1mhz find vdb(out) at=1e6
 let dc_db = -gain_dc
