@@ -8,7 +8,7 @@ BENCHES := function linearity trim drift psrr settling power stability startup
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := cells/trim_string.sp benches/function.sp benches/linearity.sp
 
-.PHONY: setup layout build run test pytest signoff tables clean
+.PHONY: setup layout build run test pytest signoff tables datasheet clean
 
 # set up the Python environment
 setup: $(BIN)/pytest
@@ -48,6 +48,11 @@ signoff:
 		PATH=$(CURDIR)/$(BIN):$$PATH signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# datasheet curves from fresh runs at tt, two simulations at a time, and the ladder plot
+datasheet: setup build
+	$(BIN)/python layout/plot_r2r_ladder.py
+	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python scripts/plot_datasheet.py
 
 # sizing tables from the kit's models
 tables:

@@ -24,6 +24,8 @@ Every block is a hand-written ngspice subcircuit in cells/, except cells/trim_st
 | OUT | output | 0 to 1.195 V into 10 kOhm and 10 pF to VSS |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+The [datasheet](doc/datasheet.md) gives the ratings, the characteristics over the corners, the production trim procedure and the curves.
+
 ## Results
 
 The figures below come from the schematic with every block in transistors, junction areas and estimated wire loads. Each was printed by one run of `signoff sim signoff/toprung.toml BENCH --corner CORNER --samples 0`, at the corners named and without mismatch, on working trees between commits 137939e and 3c441dd. The DNL and INL figures, the supply rejection and the power predate the last ladder_driver change (the low-threshold break-before-make) and the VREF reservoir, and the power was taken before the reservoir on the output-buffer work. The figures of the final commit, with mismatch, come from the whole run recorded in doc/runs.md. The whole sign-off run with mismatch is recorded in doc/runs.md. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error; linearity uses the line through codes 8 and 255.
