@@ -13,19 +13,16 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-from PIL import Image  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from datasheet_table import CONFIG, ladder_netlist, load_config  # noqa: E402
-from toprung import linearity, measure, post, sequence  # noqa: E402
+from datasheet_table import CONFIG, ladder_netlist, load_config
+from toprung import linearity, measure, post, sequence
 
 CORNER = "tt"
 # longest first, so that two at a time finish together
@@ -92,7 +89,7 @@ def stamp_of_runs():
 def corner_words():
     for corner in load_config(ROOT / CONFIG)["corner"]:
         if corner["name"] == CORNER:
-            return f"{CORNER} ({corner['vdd']:g} V, {corner['temp']:g} C)"
+            return f"{CORNER}, {corner['vdd']:g} V and {corner['temp']:g} C"
     raise RuntimeError(f"{CONFIG} has no corner {CORNER}")
 
 
@@ -349,7 +346,7 @@ def main(argv=None):
     ladder, revision = stamp_of_runs()
 
     # plot them
-    run = f"`signoff sim` at {corner_words()}, {ladder} ladder, other blocks schematic, no mismatch, commit {revision}"
+    run = f"`signoff sim` at {corner_words()}, {ladder} ladder and the other blocks' schematics, no mismatch, commit {revision}"
     footer = f"{{bench}} bench, {CORNER}, {ladder} ladder, no mismatch, commit {revision}"
     plots = {"linearity": plot_linearity, "drift": plot_drift, "settling": plot_settling, "psrr": plot_psrr, "stability": plot_stability}
     results = {name: plot(footer.format(bench=name)) for name, plot in plots.items()}

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-import datasheet_table  # noqa: E402
+import datasheet_table
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
@@ -37,7 +37,7 @@ def test_rows_take_min_typical_and_max_over_corners(tmp_path):
     assert line_of(text, "Supply rejection, DC")[2:7] == ["40.0", "54.5", "", "dB", "A"]
     assert line_of(text, "Supply rejection, 1 MHz")[2:5] == ["12.5", "19.7", ""]
     assert "at tt, ss_cold, ff_hot" in line_of(text, "Supply rejection, DC")[1]
-    assert "schematic ladder" in text
+    assert "on the ladder schematic" in text
 
 
 def test_worst_magnitude_is_the_largest_in_either_order(tmp_path):
