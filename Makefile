@@ -8,7 +8,7 @@ BENCHES := function linearity trim drift psrr settling power stability startup m
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := cells/trim_string.sp benches/function.sp benches/linearity.sp
 
-.PHONY: setup layout model build run test pytest signoff tables datasheet clean
+.PHONY: setup layout extracted model build run test pytest signoff tables datasheet clean
 
 # set up the Python environment
 setup: $(BIN)/pytest
@@ -22,6 +22,11 @@ $(BIN)/pytest: requirements.txt
 layout: setup
 	$(BIN)/python layout/r2r_ladder.py
 
+# extract the drawn ladder with Magic, then merge each switch's fingers into one device
+extracted: layout
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff extract -D ladder_netlist= --to build/magic --out build/magic/log signoff/r2r_ladder.toml r2r_ladder
+	$(PYTHON) scripts/merge_extracted.py build/magic/r2r_ladder.spice build/merged/r2r_ladder.spice
+
 # compile the Verilog-A model for ngspice
 model: build/models/toprung_dac.osdi
 
@@ -30,7 +35,7 @@ build/models/toprung_dac.osdi: models/toprung_dac.va
 	openvaf $< -o $@
 
 # regenerate the netlists that scripts write, and fail if they differ from the committed ones
-build: layout model
+build: extracted model
 	$(PYTHON) scripts/gen_trim_string.py
 	$(PYTHON) scripts/gen_code_benches.py
 	git diff --exit-code -- $(GENERATED)

@@ -240,7 +240,7 @@ def test_sequences_keep_their_timing():
     assert sequence.LINEARITY.options == sequence.TRIM.options == (("method", "gear"), ("trtol", 30))
     assert sequence.FUNCTION.options == ()
     assert [(steps.edge_s, steps.step_s) for steps in (sequence.FUNCTION, sequence.LINEARITY, sequence.TRIM)] == \
-        [(1e-9, 10e-9), (2e-9, 100e-9), (2e-9, 100e-9)]
+        [(1e-9, 10e-9), (10e-9, 100e-9), (2e-9, 100e-9)]
 
 
 def test_linearity_visits_every_code_once_one_bit_at_a_time():

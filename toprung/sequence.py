@@ -48,11 +48,12 @@ def gray(count):
 
 # Every code once. ngspice's HSPICE mode solves each point of a .dc sweep from scratch, which costs
 # about a thousand Newton iterations here, so the sweep is a slow staircase in time instead.
-# 2 ns edges, because the ladder's gates at ff, -40 C take twice the Newton iterations with 20 ns edges.
+# 10 ns edges, the fewest Newton iterations found. Against 2 ns they save 24% at tt and 16% at
+# ff, -40 C, while 30 ns edges cost 45% more at ff, -40 C.
 # Gray order, because in counting order a reading after a carry through five bits sat up to 0.04 LSB
 # from its settled value at tt, and the run took 13% longer.
 STAIRCASE = (("method", "gear"), ("trtol", 30))
-LINEARITY = Sequence(codes=gray(256), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)
+LINEARITY = Sequence(codes=gray(256), dwell_s=0.5e-6, edge_s=10e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)
 
-# every trim code in turn at code 255, for the trim testbench's readings
+# every trim code in turn at code 255, for the trim testbench's readings, with the earlier 2 ns edges
 TRIM = Sequence(codes=tuple(range(64)), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)

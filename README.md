@@ -46,7 +46,7 @@ The figures below come from the schematic with every block in transistors, junct
 | Start-up from supply ramp and power-down release | at most 50 us | 8.7 us | ff_cold | met at ff_cold |
 | Model full-scale agreement | within ±0.5% | +0.0075% | ff_hot (0.0045% tt, 0.0008% ss_cold, 0.0015% ss_hot, 0.0031% ff_cold) | met at every corner |
 
-The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.119 LSB over 30 mismatch samples at tt, ss_cold and ff_hot (limit 0.5 LSB). The whole-DAC rows still simulate the ladder's schematic (see signoff/pending).
+The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.141 LSB over 30 mismatch samples at tt, ss_cold and ff_hot (limit 0.5 LSB; run of 19:00 UTC on commit 89724e9 with the merged extraction, 92 s). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and from then on every whole-DAC row of `signoff run signoff/toprung.toml` simulates that netlist in place of the ladder's schematic.
 
 The settling bench also prints the overshoot of OUT (0.8 mV at tt, 23 mV at ff_hot) and the largest VREF excursion on any edge (69 mV at tt, 85 mV at ff_hot, against a 60 mV design target). Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

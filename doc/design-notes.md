@@ -76,6 +76,8 @@ The CI run of commit 55ef290 ended with SIGNOFF FAIL in its spec group, and the 
 
 In counting order, a staircase reading just after a carry through five bits (codes 48, 96, 192, 240) was still up to 0.037 LSB from its settled value, because VREF and the output buffer had not fully recovered from the larger glitch. The linearity staircase now visits the codes in Gray order, one bit changing at a time. At tt with no mismatch its DNL read 0.028 LSB against 0.043 in counting order, and the run took 77 s against 89 s (ngspice alone, 7,000 against 8,000 time points).
 
+With the ladder_driver's controlled gate edges in place, 2 ns input edges were no longer the fastest choice. A tt staircase of the whole DAC with the extracted ladder took 51,764 transient Newton iterations with 2 ns edges, 39,142 with 10 ns and 33,416 with 30 ns. At ff_cold the same runs took 83,992, 70,488 and 121,480. The linearity staircase now uses 10 ns edges, and its readings moved by at most 30 uV at tt and 21 uV at ff_cold (ngspice on copies of the decks that signoff sim wrote, commit 89724e9 with the extracted ladder). A larger maximum time step (0.5 us) saved only 4% of the time points and moved single readings by up to 255 uV, so it was not taken. The trim staircase keeps 2 ns edges.
+
 KLU is the matrix solver of every bench (the `options` of signoff/toprung.toml). The function bench at ss_cold read the same error with and without it, 0.0081449 LSB, and no bench runs .noise, where KLU fails.
 
 ## Mismatch
@@ -86,7 +88,7 @@ In the first whole run the output offset at code 0 spread from -39 to +31 mV ove
 
 The drawn ladder first failed LVS on the two wire-load capacitors of the schematic, which are ideal elements. They were removed once the layout existed, since its extraction brings its own (771 fF on VREF against the 0.3 pF estimate).
 
-Magic extracts every finger of the switches as its own transistor, so the extracted ladder holds 378 transistors against 18. A ladder_dc sweep then takes 29 s against 5 s, and a linearity run of the whole DAC at tt 283 s against 167 s. The whole-DAC configuration therefore still simulates the ladder's schematic, which stands in signoff/pending.
+Magic extracts every finger of the switches as its own transistor, so its netlist of the ladder holds 378 transistors against 18. A ladder_dc sweep then took 29 s against 5 s, and a linearity run of the whole DAC at tt 283 s against 167 s, which would have taken the whole run past CI's time. `make extracted` therefore merges the fingers of each switch into one transistor (scripts/merge_extracted.py), summing widths, finger counts and junction areas, and sums the coupling capacitors between each pair of nets. Every resistor unit and every capacitor of Magic's extraction stays. Both configurations sign off on that netlist through their `extracted` key. A tt linearity run of the whole DAC with it took 97 s against 80 s with the ladder's schematic, run side by side (commit 89724e9 with the merge). Note that the kit's mismatch model then draws one variation per switch, scaled by its whole area, where the fingers would each have drawn their own. The switches' mismatch is a small part of the ladder's error, which the 2R units set.
 
 ## Stability at the rails
 
