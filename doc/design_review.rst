@@ -177,13 +177,13 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - trim.choose needs all 64 readings; the quick search in benches/trim.inc stops the run unless codes N and N + 1 bracket the target.
      - tests/cases/trim_missing_* and tests/test_trim.py; the quick search runs in every bench.
-     - The missing-reading cases fail as required. A bench run on a part forced out of range was not made.
+     - The missing-reading cases fail as required. A part forced out of the trim range (450 units above the top tap, scratch copy of commit 7ec53ec) stopped the function bench's search and the trim bench with an error, so both rows had no value (doc/runs.md, Crossings).
    * - 22
      - Tests too loose to catch single-line changes.
      - serious
      - Cases on both sides of every limit, worst-of picks in both orders, staircase dwells that drift, garbled inputs for every post command.
-     - tests/ (190 tests, 1 listed miss).
-     - 119 of 128 one-line changes to toprung/ made by hand were caught; the 9 not caught do not change a result. The tests found two faults in the measurement code: read_table accepted nan, which is fixed, and the stability post script does not list the loops it expects, which stays open as one listed miss.
+     - tests/ (244 tests at commit a1a11d3).
+     - 119 of 128 one-line changes to toprung/ made by hand were caught; the 9 not caught do not change a result. The tests found two faults in the measurement code: read_table accepted nan, and the stability post script did not list the loops it expects. Both are fixed (commits 52b38d5 and 4ac8187).
    * - 23
      - The sign-off run takes twice its time.
      - serious
@@ -225,4 +225,4 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - minor
      - ref_amp closed-loop output resistance at most 4.4 ohm.
      - ref_amp_loop at tt, ss_hot and ff_hot.
-     - 1.03 ohm at tt, 1.69 at ss_hot, 4.33 at ff_hot with the reservoir in place. ss_cold and ff_cold were not run.
+     - 1.03 ohm at tt, 1.69 at ss_hot, 4.33 at ff_hot with the reservoir in place, 1.12 at ss_cold (commit 7ec53ec) and 0.73 at ff_cold (commit 652945d, extracted ladder). 4.71 ohm at the crossing ff, 1.62 V, 125 C misses the budget and is listed in signoff/pending.
