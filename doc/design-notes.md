@@ -50,6 +50,21 @@ The crossover was 4.1 MHz at ss_hot and minimum bias. The tail went from 4 to 5 
 
 The supply current was close to 300 uA at tt and code 255. The class-AB replica ratio K/N went from 4 to 6.
 
+Three attempts aimed the output loop at the 60 deg design target at its two short cases, ss with low R at -40 C (a crossing) and ff_cold. Each was run with out_amp_loop at tt, ss_cold, ss_hot, ff_cold and ff_hot, on a copy of the ss_cold deck with the kit's low resistor and capacitor corner files, and with out_amp_step at tt and ff_cold, all single runs without mismatch on commit 89724e9 plus the change. The sizes came from sweeps on copies of the crossing and ff_cold decks. Before the attempts the crossing read 52.5 deg at code 0 (crossover 3.69 MHz) and ff_cold 58.0 deg at code 255 (out_amp_loop). The stability bench of the whole DAC read 56.4 deg at ff_cold on commit 3a40e27. Settling read 144 ns at tt and 109 ns at ff_cold (out_amp_step), and 216 ns on the falling step at ss_hot (out_amp_loop).
+
+| Attempt | Crossing | ff_cold | tt | Lowest crossover | out_amp_step settling, tt / ff_cold |
+|---|---|---|---|---|---|
+| none | 52.5 deg | 58.0 deg | 68.6 deg | 6.20 MHz, ss_hot | 144 / 109 ns |
+| 6 kOhm nulling resistor, 0.58 pF lead capacitor | 60.2 deg | 61.8 deg | 72.5 deg | 9.5 MHz, ff_hot | 235 / 174 ns |
+| 2 kOhm nulling resistor | 53.4 deg | 62.3 deg | 71.3 deg | 6.22 MHz, ss_hot | 170 / 116 ns |
+| 0.88 pF Miller capacitor | 59.4 deg | 71.8 deg | 75.4 deg | 3.95 MHz, ss_hot | 214 / 140 ns |
+
+The first attempt put a 6 kOhm res_high_po in series with the Miller capacitor, for a zero near 46 MHz that adds phase at codes 8 to 255, and raised the lead capacitor from 0.39 to 0.58 pF, because only the lead zero lifts code 0 at the crossing. It met the target at both cases, and the five corners read at least 61.8 deg. It was dropped because the larger lead capacitor cut the up slew at tt from 22.9 to 15.6 V/us and slowed settling to 235 ns at tt and 327 ns on the falling step at ss_hot. The resistor alone settled in 167 ns (out_amp_step at tt, run by hand). A nulling resistor near 12 kOhm made the loop gain come back above 1 near 50 MHz (4 deg at code 85 in the sweep), so any later attempt should keep it well below that.
+
+The second attempt kept the lead capacitor and used a 2 kOhm nulling resistor alone, for a zero near 140 MHz. ff_cold rose to 62.3 deg and ff_cold overshoot fell from 28.7 to 23.4 mV, but code 0 at the crossing moved only to 53.4 deg. The fall to code 0 settled in 170 ns at tt instead of 139 ns, and in 136 ns instead of 70 ns at the crossing, so it was dropped.
+
+The third attempt raised the Miller capacitor from 17 to 21 um square (0.58 to 0.88 pF). The crossing read 59.4 deg, still short, and ff_cold 71.8 deg. The crossover at ss_hot fell from 6.20 to 3.95 MHz, below the 4.5 MHz the capacitor was sized for, and settling grew to 214 ns at tt, so it was dropped. None of the three moved the mid-scale offset or the code-8 error. The cells are as before the attempts, and the 60 deg target stays missed at both cases.
+
 ## Ladder and trim string
 
 The plan asked for 64 geometric taps built from one short device, which cannot both hold. The taps are evenly spaced instead, one unit per step, so every section is the same device and the gain's temperature coefficient does not depend on the trim code. The gain steps then run from 0.41% at code 0 to 0.56% at code 63 (mean 0.48%), inside the trim procedure's window of 0.3% to 0.7%.
