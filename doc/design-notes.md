@@ -34,6 +34,21 @@ The ladder loaded by out_gain draws up to 71 uA from VREF (code 213), not the 30
 
 With 1 ns gate edges a full-scale step pulled VREF from -654 to +306 mV at tt, because the switches draw about 3 pC from it within 2 ns. The ladder_driver edges of 13 to 27 ns alone brought this to -126/+82 mV on the rising step and -156/+102 mV on the falling one (settling bench, tt). A 5 pF MIM reservoir at the ref_amp output, with the VREF gate's fall slowed to 27 ns, holds VREF within 69 mV at tt and recovers within 131 ns, and costs about 7 deg of reference-loop margin (58 deg at tt, 55.6 deg at ff_cold). 10 pF held the excursion near 50 mV but left 47 deg, and 10 pF behind 1 kOhm gave 109 mV, so 5 pF was kept. The 60 mV and 60 deg design targets are both missed by a few units at tt.
 
+The closed-loop output resistance was 4.71 Ohm at ff, 1.62 V, 125 C against the 4.4 Ohm target, and the reference-loop margin 59.2 to 62.9 deg on ref_amp_loop and 55.4 deg at ss with low R and -40 C. The worst output resistance is at code 0, where XM6 carries only the XM7 sink current, so its gm sets the loop's output resistance. The worst margin is at trim 0 and code 255 at every corner. Three changes to the output stage were run on ref_amp_loop, single runs without mismatch, at tt, ff_hot at 1.62 V, ss_cold and ff_cold, against these figures of commit 89724e9.
+
+| Corner | Margin (deg) | Output resistance (Ohm) | Step recovery (ns) | Tail headroom (mV) |
+|---|---|---|---|---|
+| tt | 61.8 | 1.03 | 130 | 440.5 |
+| ff_hot, 1.62 V | 59.7 | 4.71 | 157 | 441.1 |
+| ss_cold | 62.9 | 1.12 | 129 | 136.5 |
+| ff_cold | 59.2 | 0.72 | 113 | 529.3 |
+
+The first change raised the XM7 sink from 60 to 90 uA (18 copies of XMB2). The margin rose to 65.4, 63.1, 66.3 and 62.4 deg and the output resistance fell to 0.78, 3.69, 1.02 and 0.56 Ohm at tt, ff_hot at 1.62 V, ss_cold and ff_cold. Step recovery fell to 87, 138, 124 and 98 ns, and the tail headroom did not move. The recovery after a 1 pC draw rose from 80.5 to 81.0 ns at ss_cold and fell at the other corners. The supply current of the buffer bench rose from 116 to 146 uA at tt, and the line sensitivity of VREF at ss_cold from 0.082 to 0.143 %/V. On a copy of the ss_cold deck with the low-R files, run with ngspice, the margin rose from 55.4 to 58.3 deg, the output resistance fell from 1.35 to 1.11 Ohm and the step recovery from 95 to 85 ns. The stability bench at tt reads 61.5 deg for the reference loop, against 58 deg before. On the settling bench at tt the VREF excursion fell from 69.1 to 64.2 mV and the VREF recovery from 131 to 102 ns. This change is kept.
+
+The second change raised the sink to 120 uA (24 copies). It gave 68.0, 65.6, 68.8 and 64.8 deg and 0.65, 3.12, 1.13 and 0.46 Ohm, with step recovery of 84, 100, 121 and 73 ns. At ss_cold the output resistance rose above that of commit 89724e9 and the line sensitivity to 0.229 %/V. The likely cause, not measured apart, is that the larger gate drive of XM6 pulls the first-stage output down towards the NMOS cascode XM12 and lowers the first-stage gain. It was dropped because it loses output resistance at ss_cold.
+
+The third change kept the 90 uA sink and widened XM6 from 100 to 150 um, which lowers its gate drive and gives back the first-stage headroom. It gave 64.9, 62.6, 65.6 and 61.7 deg and 0.70, 3.26, 0.76 and 0.50 Ohm, with step recovery of 84, 136, 120 and 94 ns, and a line sensitivity of 0.053 %/V at ss_cold. The margin is 0.5 to 0.7 deg below that of the first change at every corner, the recovery after a 1 pC draw at ss_cold was 82.8 ns, and the margin target is the one still missed, so it was dropped.
+
 ## Output buffer
 
 A simple PMOS pair with a cascoded NMOS mirror load gave a code-8 error of 0.64 mV at tt against 0.70 mV allowed. The first-stage gain was only about 480, while the Miller node moves about 70 mV across codes because the pull-down is in triode at 37.5 mV. A folded cascode brings the error below 0.03 mV.
