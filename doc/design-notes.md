@@ -43,7 +43,7 @@ The closed-loop output resistance was 4.71 Ohm at ff, 1.62 V, 125 C against the 
 | ss_cold | 62.9 | 1.12 | 129 | 136.5 |
 | ff_cold | 59.2 | 0.72 | 113 | 529.3 |
 
-The first change raised the XM7 sink from 60 to 90 uA (18 copies of XMB2). The margin rose to 65.4, 63.1, 66.3 and 62.4 deg and the output resistance fell to 0.78, 3.69, 1.02 and 0.56 Ohm at tt, ff_hot at 1.62 V, ss_cold and ff_cold. Step recovery fell to 87, 138, 124 and 98 ns, and the tail headroom did not move. The recovery after a 1 pC draw rose from 80.5 to 81.0 ns at ss_cold and fell at the other corners. The supply current of the buffer bench rose from 116 to 146 uA at tt, and the line sensitivity of VREF at ss_cold from 0.082 to 0.143 %/V. On a copy of the ss_cold deck with the low-R files, run with ngspice, the margin rose from 55.4 to 58.3 deg, the output resistance fell from 1.35 to 1.11 Ohm and the step recovery from 95 to 85 ns. The stability bench at tt reads 61.5 deg for the reference loop, against 58 deg before. On the settling bench at tt the VREF excursion fell from 69.1 to 64.2 mV and the VREF recovery from 131 to 102 ns. This change is kept.
+The first change raised the XM7 sink from 60 to 90 uA (18 copies of XMB2). The margin rose to 65.4, 63.1, 66.3 and 62.4 deg and the output resistance fell to 0.78, 3.69, 1.02 and 0.56 Ohm at tt, ff_hot at 1.62 V, ss_cold and ff_cold. Step recovery fell to 87, 138, 124 and 98 ns, and the tail headroom did not move. The recovery after a 1 pC draw rose from 80.5 to 81.0 ns at ss_cold and fell at the other corners. The supply current of the buffer bench rose from 116 to 146 uA at tt, and the line sensitivity of VREF at ss_cold from 0.082 to 0.143 %/V. On a copy of the ss_cold deck with the low-R files, run with ngspice, the margin rose from 55.4 to 58.3 deg, the output resistance fell from 1.35 to 1.11 Ohm and the step recovery from 95 to 85 ns. The stability bench reads 61.5 deg for the reference loop at tt and 58.9 deg at ff_cold, against 58 and 55.6 deg before, so the 60 deg target is still missed at ff_cold. On the settling bench at tt the VREF excursion fell from 69.1 to 64.2 mV and the VREF recovery from 131 to 102 ns. This change is kept.
 
 The second change raised the sink to 120 uA (24 copies). It gave 68.0, 65.6, 68.8 and 64.8 deg and 0.65, 3.12, 1.13 and 0.46 Ohm, with step recovery of 84, 100, 121 and 73 ns. At ss_cold the output resistance rose above that of commit 89724e9 and the line sensitivity to 0.229 %/V. The likely cause, not measured apart, is that the larger gate drive of XM6 pulls the first-stage output down towards the NMOS cascode XM12 and lowers the first-stage gain. It was dropped because it loses output resistance at ss_cold.
 
