@@ -47,6 +47,19 @@ Each block's shortest bench was run once at the crossings that the specification
 
 Every block works at every crossing and every figure that is a row of the specification stays inside its limit. Three figures miss the architecture's design targets. The reference buffer's closed-loop output resistance is 4.71 Ohm at ff, 1.62 V, 125 C against 4.4 Ohm, which moves VREF by 0.33 mV over the ladder's 71 uA of load change, about 0.07 LSB of INL. The output loop's margin is 52.5 deg at ss with low R at -40 C and the reference loop's 55.4 deg, against the 60 deg target and above the 45 deg limit. They are listed in signoff/pending. trim_string has no bench of its own and is run inside ref_amp_loop.
 
+After the ref_amp output sink went from 60 to 90 uA (commit e549460), ref_amp_loop was run again at the 125 C crossings with the extracted ladder on commit 7685cea, in the same way as above. Every figure of output resistance is now inside the architecture's 4.4 Ohm.
+
+| Bench | Crossing | Figures |
+|---|---|---|
+| ref_amp_loop | ff, 1.62 V, 125 C | margin 61.7 deg, output resistance 3.69 Ohm, step recovery 138 ns |
+| ref_amp_loop | ss, low R, 125 C | margin 57.7 deg, 2.12 Ohm |
+| ref_amp_loop | ff, high R, 125 C | margin 69.3 deg, 2.89 Ohm |
+| ref_amp_loop | ss, low R, -40 C | margin 58.3 deg, 1.11 Ohm, step recovery 85 ns (schematic ladder, commit e549460) |
+| ref_amp_loop | ss_hot, ff_hot | margin 65.2 / 62.1 deg, 1.30 / 3.38 Ohm |
+| ref_amp_loop | ff_cold | margin 57.9 deg, 0.73 Ohm (commit 652945d, before the 90 uA sink) |
+
+The planted fault ref_amp_without_zero_resistor, applied to a copy of commit 7685cea, still takes the reference loop to 38.0 deg at ff_cold and 40.2 deg at ss_hot (stability), below the 45 deg limit.
+
 A part forced out of the trim range was run on a scratch copy of commit 7ec53ec whose trim string has 450 units above the top tap in place of 311, so that trim code 0 already gives 1.274 V at code 255. The function bench at tt stopped in its trim search with "trim code 0 reads 1.27386 V, not below the target 1.19531 V", and the trim bench exited with "no two neighbouring readings bracket 1.200 V (full scale 1.2789 to 1.5552 V)". Both benches gave no value, so their rows fail.
 
 ## Whole run of the second round
