@@ -141,13 +141,13 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - blocking
      - Drivers moved to the cell ladder_driver, nine instances; the termination is a ninth leg built like the others.
      - psrr, startup and stability at ff_cold.
-     - psrr 61.8 dB, startup 8.7 us (target 0.603 V), stability 55.6 deg (reference) and 56.4 deg (output), all at ff_cold with converged operating points.
+     - psrr 61.8 dB, startup 8.7 us (target 0.603 V), stability 55.6 deg (reference) and 56.4 deg (output), all at ff_cold with converged operating points. In the whole run of commit ddf3554 with the extracted ladder every bench has its value at ff_cold: stability 57.7 and 56.6 deg, start-up 8.7 us.
    * - 16
      - The output lead capacitor inside out_amp bypasses the loop break.
      - serious
      - Lead capacitor in out_gain across the top feedback arm; both injections at the out_amp output; loop recompensated.
      - stability at every corner; out_amp_loop at every corner and at ff, 1.62 V, 125 C.
-     - Output loop 67.5 deg at tt, 57.0 at ss_cold, 73.1 at ss_hot, 56.4 at ff_cold (whole DAC); out_amp_loop 58.0 to 79.1 deg over every corner. The 60 deg target is missed at ss_cold and ff_cold. The output loop is taken at code 8, because at code 0 OUT rests on VSS at ff_cold and no loop exists (doc/design-notes.md).
+     - Output loop 67.9 deg at tt, 66.3 at ss_cold, 74.4 at ss_hot, 56.6 at ff_cold and 63.5 at ff_hot, reference loop 57.7 to 61.2 deg (stability, whole run of commit ddf3554, extracted ladder); out_amp_loop 58.0 to 79.1 deg over every corner. The 60 deg target is missed at ff_cold, and by the reference loop at ff_hot; three recorded attempts on the output loop and one kept change on the reference loop are in doc/design-notes.md. The output loop is taken at code 8, because at code 0 OUT rests on VSS at ff_cold and no loop exists (doc/design-notes.md).
    * - 17
      - The PTAT step of the unequal pair does not reach VCORE.
      - serious
@@ -171,7 +171,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - Controlled gate edges, VREF reservoir, pull-down floor in out_amp.
      - settling prints overshoot_mv and vref_excursion_mv over 0 to 255, 255 to 0, 0 to 8, 8 to 255 and 255 to 8.
-     - Overshoot 0.8 mV at tt, 0.2 at ss_cold, 0.5 at ss_hot, 23 at ff_hot. VREF excursion 69 mV at tt, 87 at ss_cold, 70 at ss_hot, 85 at ff_hot, against the 60 mV target (missed).
+     - Overshoot 0.6 mV at tt, 0.2 at ss_cold, 0.4 at ss_hot, 23.8 at ff_cold, 22.4 at ff_hot. VREF excursion 64.7 mV at tt, 100.5 at ss_cold, 84.8 at ss_hot, 98.4 at ff_cold, 75.9 at ff_hot, against the 60 mV target (missed). Settling bench, whole run of commit ddf3554, extracted ladder.
    * - 21
      - The trim accepts an incomplete sweep and the quick search never fails.
      - serious
@@ -189,7 +189,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - ff_cold cured, KLU, code-8 output loop.
      - whole run, doc/runs.md.
-     - See doc/runs.md.
+     - The whole run of ``.ci/run`` on commit ddf3554 took 41 minutes wall and 292 CPU minutes on 8 cores, inside CI's 120 minutes but not within the 30 minutes and 200 CPU minutes asked for. Linearity takes 227 of those CPU minutes (150 runs). No operating point falls back to a failure at ff_cold, but several still converge only by gmin stepping or ngspice's transient fallback.
    * - 24
      - A ninth leg with rail-tied gates still stops ff_cold.
      - serious
@@ -201,7 +201,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - Gate edges of 13 to 27 ns at tt, low-threshold break-before-make, 5 pF MIM reservoir in ref_amp.
      - settling at every corner; ref_amp_loop.
-     - As finding 20; VREF recovery 131 ns at tt, 122 at ss_cold, 175 at ss_hot, 191 at ff_hot, so the 150 ns target is missed at the hot corners. ref_amp_loop margin 61.8 deg at tt, 62.3 at ss_hot, 60.0 at ff_hot.
+     - As finding 20; VREF recovery 122 ns at tt, 126 at ss_cold, 172 at ss_hot, 95 at ff_cold, 174 at ff_hot (whole run of commit ddf3554), so the 150 ns target is missed at the hot corners. ref_amp_loop margin 65.2 deg at ss_hot and 62.1 at ff_hot after the 90 uA output sink (commit 7685cea).
    * - 26
      - Output overshoot is a large-signal fault.
      - serious
@@ -213,7 +213,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - As finding 23, with the nine-point search kept.
      - whole run.
-     - See doc/runs.md.
+     - As finding 23. The nine-point trim search costs about 8 s of each 100 s linearity run at tt.
    * - 28
      - Trim range crowded at the top.
      - medium

@@ -28,33 +28,33 @@ The [datasheet](doc/datasheet.md) gives the ratings, the characteristics over th
 
 ## Results
 
-The figures below come from the schematic with every block in transistors, junction areas and estimated wire loads. Each was printed by one run of `signoff sim signoff/toprung.toml BENCH --corner CORNER --samples 0`, at the corners named and without mismatch, on working trees between commits 137939e and 3c441dd. The DNL and INL figures, the supply rejection and the power predate the last ladder_driver change (the low-threshold break-before-make) and the VREF reservoir, and the power was taken before the reservoir on the output-buffer work. The figures of the final commit, with mismatch, come from the whole run recorded in doc/runs.md. The whole sign-off run with mismatch is recorded in doc/runs.md. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error; linearity uses the line through codes 8 and 255.
+The figures below come from the whole sign-off run of `.ci/run` on commit ddf3554 (doc/runs.md, Third round), with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255.
 
-| Row | Limit | Figure | Where | Status |
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0081 LSB | ss_cold | met at the corners run |
-| DNL, codes 8 to 255 | at most 0.5 LSB | 0.0196 LSB (tt), 0.0174 LSB (ff_cold) | tt, ff_cold | met at the corners run |
-| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.0179 LSB | ff_cold | met at the corners run |
-| Full-scale error at 27 C after trim | within ±0.5% | +0.049% (trim code 36) | tt | met at tt |
-| Full-scale error untrimmed (trim code 32) | printed | -1.86% | tt | printed |
-| Full-scale drift, -40 to 125 C | within ±2% | 0.44% | ff_hot (0.42% tt, 0.41% ss_cold) | met |
-| Supply rejection at code 128, DC | at least 26 dB (stretch 36) | 61.8 dB | ff_cold | met at ff_cold |
-| Settling 0 to 255, ±0.5 LSB | at most 400 ns | 227 ns | ff_hot (157 tt, 174 ss_cold, 204 ss_hot) | met |
-| Power at code 255 | at most 2 mW | 0.80 mW | tt | met |
-| Reference loop phase margin | at least 45 deg | 55.6 deg | ff_cold (58.0 tt) | met at the corners run |
-| Output loop phase margin | at least 45 deg | 56.4 deg | ff_cold (67.5 tt, 57.0 ss_cold, 73.1 ss_hot) | met at the corners run |
-| Start-up from supply ramp and power-down release | at most 50 us | 8.7 us | ff_cold | met at ff_cold |
-| Model full-scale agreement | within ±0.5% | +0.0075% | ff_hot (0.0045% tt, 0.0008% ss_cold, 0.0015% ss_hot, 0.0031% ff_cold) | met at every corner |
+| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0126 LSB | ff_hot (0.0031 at tt) | met at every corner |
+| DNL, codes 8 to 255 | at most 0.5 LSB | 0.247 LSB | ff_hot, sample 17 of 150 | met at every corner |
+| Monotonic | every step rises | 1 in every sample | 150 samples | met |
+| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.181 LSB | ff_hot, sample 17 | met, stretch met |
+| Full-scale error at 27 C after trim | within ±0.5% | -0.343% | ss_cold, sample 4 of 50 | met at every corner |
+| Full-scale drift, -40 to 125 C | within ±2% | 0.430% | ff_hot (tt, ss_cold, ff_hot) | met |
+| Supply rejection at code 128, DC | at least 26 dB (stretch 36) | 52.1 dB | ss_hot | met, stretch met |
+| Settling 0 to 255, ±0.5 LSB | at most 400 ns | 208 ns | ss_hot (156 at tt) | met at every corner |
+| Power at code 255 | at most 2 mW | 0.848 mW | tt | met |
+| Reference loop phase margin | at least 45 deg | 57.7 deg | ff_cold (60.4 at tt) | met at every corner |
+| Output loop phase margin | at least 45 deg | 56.6 deg | ff_cold (67.9 at tt) | met at every corner |
+| Start-up from supply ramp and power-down release | at most 50 us | 10.1 us | ss_hot | met at every corner |
+| Model full-scale agreement | within ±0.5% | +0.0076% | ff_hot | met at every corner |
 
-The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.141 LSB over 30 mismatch samples at tt, ss_cold and ff_hot (limit 0.5 LSB; run of 19:00 UTC on commit 89724e9 with the merged extraction, 92 s). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and from then on every whole-DAC row of `signoff run signoff/toprung.toml` simulates that netlist in place of the ladder's schematic.
+The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.141 LSB over 30 mismatch samples at tt, ss_cold and ff_hot (limit 0.5 LSB). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic.
 
-The settling bench also prints the overshoot of OUT (0.8 mV at tt, 23 mV at ff_hot) and the largest VREF excursion on any edge (69 mV at tt, 85 mV at ff_hot, against a 60 mV design target). Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
+The same run prints the design targets of the architecture. The output offset at OUT is 5.6 mV sigma at tt over 30 samples (target 7 mV). OUT overshoots by at most 23.8 mV (ff_cold, target 60 mV). VREF moves by 64.7 mV at tt and up to 100.5 mV at ss_cold on a code edge (target 60 mV), and is back within 1.17 mV after 122 ns at tt and up to 174 ns at ff_hot (target 150 ns). The loop margins miss the 60 deg target at ff_cold and ff_hot. Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 
 ![Ladder core layout](doc/r2r_ladder_layout.png)
 
 ## Getting started
 
-You need the SKY130 kit under $PDK_ROOT, ngspice 45, OpenVAF, Magic, netgen, KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Its last line decides: only SIGNOFF PASS is signed off. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+You need the SKY130 kit under $PDK_ROOT, ngspice 45, OpenVAF, Magic, netgen, KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list.
 
 On a fresh machine these two commands do all of the set-up:
 
@@ -104,9 +104,11 @@ The testbench `model` (toprung/model_bench.py) fits every parameter from block r
 | Reference | ref_core, ref_amp and trim_string loaded by the ladder at code 255; trim codes 0 and 63 at 27 C and 1.8 V, trim code 36 at -40, 27 and 125 C, at 1.62 and 1.98 V, and at the corner | vcore, tap_units, vref drift |
 | Buffer | out_amp and out_gain biased by ref_core, LAD fed through 10 kOhm, into the rated load; at the levels of codes 255 and 8, with 100 uA more load, in power-down, and an AC sweep | gain, offset drift, output_resistance, powerdown_resistance, pole_frequency, pole_q |
 
-The bench then trims the model and the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads both at code 255 at the corner and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). It also prints the parameters, both trim codes, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figures in Results come from `signoff sim signoff/toprung.toml model --corner CORNER --samples 0` at each corner on commit b9e8795, and both trims chose the same code at every corner (36 at tt, 44 at ss, 28 at ff).
+The bench then trims the model and the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads both at code 255 at the corner and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). It also prints the parameters, both trim codes, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figure in Results comes from the whole run. In single runs of `signoff sim signoff/toprung.toml model --corner CORNER --samples 0` at each corner on commit b9e8795, both trims chose the same code at every corner (36 at tt, 44 at ss, 28 at ff).
 
 The planted fault trim_tap_on_wrong_node wires the tap of trim code 36 onto the node of code 40. On a patched copy at tt (signoff sim, not a whole signoff run) the trim bench refuses the step from code 35 to 36 (2.48%) and exits with an error, so the full-scale error row gets no figure, and the model bench reads the transistors trimmed to code 35, vref_v of 0.6122 V instead of 0.6003 V and a gain law error of -1.94%.
+
+Sign-off does not count trim_tap_on_wrong_node as caught, because the trim bench ends in an error and gives no value, which is a crash to it and not a failing figure. The fault stays in as a listed miss in signoff/pending. The planted fault ref_core_stack_device_doubled draws XMB1 of ref_core at twice its width. It moves the model bench's VCORE from 0.2236 to 0.2444 V and its VREF temperature slope from -2.5e-5 to 2.17e-4 /C at tt, and fails fs_drift with 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot (signoff sim on a patched copy of commit ddf3554).
 
 Note the model's limits. Its two poles follow the buffer's small-signal response (10.9 MHz at a Q of 0.65 at tt), not the slewing of a large step. It does not clip at the rails, so a negative offset gives an output below VSS at code 0. VREF does not move with the ladder code, because it is read with the ladder at code 255. The ladder weights and the buffer gain are those of the corner, and are used unchanged at the trim conditions.
 

@@ -1,5 +1,45 @@
 # Runs
 
+## Third round
+
+This round put the extracted ladder into every whole-DAC row, raised the ref_amp output sink to 90 uA, and cut the Newton work of the linearity staircase. `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor (doc/design-notes.md, Layout), and both configurations sign off on that netlist.
+
+### Whole run
+
+`.ci/run` was started at 19:47 UTC on a fresh clone of commit ddf3554 with an empty HOME, on this project's 8-core machine, with nothing else running. It took 41 minutes wall and 292 minutes of CPU (289 user, 3 system). The tests passed, `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS in about 2 minutes, and in `signoff run signoff/toprung.toml` the spec group passed all 15 items in 2,107 s with the extracted ladder. The faults group failed in 226 s, because the trim tap fault makes the trim bench refuse the part, which signoff counts as a crash rather than a catch. That fault is now a listed miss in signoff/pending, and a second circuit fault, ref_core_stack_device_doubled, fails fs_drift with values (see doc/design-notes.md, Model). The figures of this run are the ones quoted in README.md, doc/design_review.rst and signoff/pending.
+
+The run is inside CI's 120 minutes but not inside the 30 minutes on 8 cores and 200 CPU minutes that the plan asks for. The time of the spec group's runs, summed from their folders:
+
+| Bench | Runs | Median run (s) | Longest run (s) | CPU time of all runs (min) |
+|---|---|---|---|---|
+| linearity | 150 | 85 | 165 | 227 |
+| trim | 50 | 17 | 26 | 14 |
+| stability | 5 | 70 | 219 | 8 |
+| settling | 5 | 49 | 61 | 4 |
+| startup | 5 | 36 | 42 | 3 |
+| model | 5 | 32 | 41 | 3 |
+| drift | 3 | 52 | 58 | 3 |
+| function | 5 | 31 | 38 | 3 |
+| psrr | 5 | 12 | 17 | 1 |
+| power | 1 | 15 | 15 | 0 |
+
+Linearity is four fifths of the CPU time. ngspice's own counters on a copy of its tt deck (commit 89724e9 with the merged extraction, ngspice alone, 2 ns edges) show where a run goes. Of 108 s, 8 s are the nine-point trim search, whose eight operating points each take about 1,000 Newton iterations of gmin stepping, and 98 s are the staircase. The staircase took 7,520 accepted and 1,723 rejected time points and 51,764 Newton iterations over 3,585 equations, and loading the matrix, the evaluation of about 430 transistor models, took 72 s of it. The time therefore goes with the Newton iterations, which the 10 ns edges cut by a quarter at tt and a sixth at ff_cold. Initial guesses for the trim search's operating points are the next step, at about a tenth of each run.
+
+### Single runs
+
+Single bench runs with `signoff sim`, no mismatch, the extracted ladder, beside at most three other runs:
+
+| Bench | Corner | Wall time (s) | Note |
+|---|---|---|---|
+| linearity | tt | 97 | 2 ns edges; 80 s with the ladder's schematic, run beside it |
+| linearity | ff_cold | 121 | 2 ns edges |
+| stability | ff_cold | 76 | reference loop 53.2 deg and output loop 56.7 deg, before the 90 uA sink |
+| settling | tt | 54 | |
+| model | tt | 35 | |
+| ref_amp_loop | ff_cold | 119 | |
+
+`signoff run signoff/r2r_ladder.toml` took 92 s wall and 491 s of CPU on 8 cores with the merged extraction, against about 9 minutes with Magic's own netlist, and read a worst DNL of 0.141 LSB over its 90 samples (ff_hot).
+
 ## Second round
 
 This round split the switch drivers into ladder_driver, drove the termination leg, compensated the switches in the 2R legs, rebuilt the reference core, the output loop and the trim rule, added the VREF reservoir, and drew the ladder core. Its whole run of `.ci/run`, in a fresh clone of commit 3c441dd with an empty HOME on this project's 8-core machine, is recorded below under "Whole run of the second round".
