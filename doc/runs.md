@@ -8,6 +8,8 @@ This round put the extracted ladder into every whole-DAC row, raised the ref_amp
 
 `.ci/run` was started at 19:47 UTC on a fresh clone of commit ddf3554 with an empty HOME, on this project's 8-core machine, with nothing else running. It took 41 minutes wall and 292 minutes of CPU (289 user, 3 system). The tests passed, `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS in about 2 minutes, and in `signoff run signoff/toprung.toml` the spec group passed all 15 items in 2,107 s with the extracted ladder. The faults group failed in 226 s, because the trim tap fault makes the trim bench refuse the part, which signoff counts as a crash rather than a catch. That fault is now a listed miss in signoff/pending, and a second circuit fault, ref_core_stack_device_doubled, fails fs_drift with values (see doc/design-notes.md, Model). The figures of this run are the ones quoted in README.md, doc/design_review.rst and signoff/pending.
 
+A second `.ci/run` on a fresh clone of commit fb77233 with an empty HOME, started at 21:09 UTC, took 41 minutes wall and 294 CPU minutes and exited with 0. It read the same figures in all 15 spec items, r2r_ladder ended with SIGNOFF PASS, and toprung with SIGNOFF OPEN, its only failure being the listed miss trim_tap_on_wrong_node. The planted faults ref_amp_without_zero_resistor and ref_core_stack_device_doubled were both caught, the second with fs_drift outside its limit at all three of its corners.
+
 The run is inside CI's 120 minutes but not inside the 30 minutes on 8 cores and 200 CPU minutes that the plan asks for. The time of the spec group's runs, summed from their folders:
 
 | Bench | Runs | Median run (s) | Longest run (s) | CPU time of all runs (min) |
