@@ -37,7 +37,7 @@ XM9 pb pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58
 
 * output stage
 XM6 OUT x VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ 0.6 to 1.3 uA/um, gm/ID 11 to 15, tables/mos.csv
-XM7 OUT vbn VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 18x XMB2, 90 uA keeps gm of XM6 up at code 0
+XM7 OUT vbn VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 nf=18 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 18x XMB2, 90 uA holds VREF under 4.4 Ohm at ff, 1.62 V, 125 C and the loop near 60 deg
 
 * Miller compensation
 * Set RZ well above 1/gm of XM6. The resulting left-half-plane zero near 18 MHz makes up for about 25 deg

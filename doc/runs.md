@@ -10,7 +10,7 @@ This round put the extracted ladder into every whole-DAC row, raised the ref_amp
 
 A second `.ci/run` on a fresh clone of commit fb77233 with an empty HOME, started at 21:09 UTC, took 41 minutes wall and 294 CPU minutes and exited with 0. It read the same figures in all 15 spec items, r2r_ladder ended with SIGNOFF PASS, and toprung with SIGNOFF OPEN, its only failure being the listed miss trim_tap_on_wrong_node. The planted faults ref_amp_without_zero_resistor and ref_core_stack_device_doubled were both caught, the second with fs_drift outside its limit at all three of its corners.
 
-The run is inside CI's 120 minutes but not inside the 30 minutes on 8 cores and 200 CPU minutes that the plan asks for. The time of the spec group's runs, summed from their folders:
+The run is inside CI's 120 minutes but not inside the 30 minutes on 8 cores and 200 CPU minutes of review findings 23 and 27. The time of the spec group's runs, summed from their folders:
 
 | Bench | Runs | Median run (s) | Longest run (s) | CPU time of all runs (min) |
 |---|---|---|---|---|
