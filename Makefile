@@ -8,7 +8,7 @@ BENCHES := function linearity trim drift psrr settling power stability startup m
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := cells/trim_string.sp benches/function.sp benches/linearity.sp
 
-.PHONY: setup layout extracted model build run test pytest signoff tables datasheet clean
+.PHONY: setup layout extracted model build run test pytest signoff tables datasheet records clean
 
 # set up the Python environment
 setup: $(BIN)/pytest
@@ -65,6 +65,10 @@ signoff:
 datasheet: setup build
 	$(BIN)/python layout/plot_r2r_ladder.py
 	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python scripts/plot_datasheet.py
+
+# long records through the model into doc/records.md: 500 mismatch draws at tt, 100 at each other corner, and full scale over temperature
+records: setup build
+	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python scripts/records.py
 
 # sizing tables from the kit's models
 tables:

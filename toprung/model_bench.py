@@ -310,8 +310,8 @@ def chain_run(folder, conditions, high_source, low_source, corner_temp, corner_s
     return readings(text, "chain", names), two_poles(measure.read_table(folder / "bandwidth.txt", 6))
 
 
-def trimmed_run(folder, name, device):
-    """The whole DAC, or the model, trimmed by benches/trim.inc, then at code 255 at the corner."""
+def trimmed_run(folder, name, device, more=(), names=("out",)):
+    """The whole DAC, or the model, trimmed by benches/trim.inc, then at code 255 at the corner, then any more control lines."""
     benches = ROOT / "benches"
     netlist = [*includes(), *device,
                f".include {benches / 'dut.inc'}",
@@ -319,9 +319,9 @@ def trimmed_run(folder, name, device):
                "VRAMP vramp 0 0",
                "VPD pds 0 0",
                f".include {benches / 'trim.inc'}"]
-    control = ["alter vcode dc = 255", "destroy all", "op", *show(f"{name}_out", "v(out)")]
+    control = ["alter vcode dc = 255", "destroy all", "op", *show(f"{name}_out", "v(out)"), *more]
     text = simulate(folder, name, "\n".join(netlist), "\n".join(control), TITLE)
-    return trim_code(text), readings(text, name, ["out"])["out"]
+    return trim_code(text), readings(text, name, list(names))
 
 
 def model_device(parameters):
@@ -392,8 +392,9 @@ def main():
     # trim both by the benches' search, then read code 255 at the corner
     trim_bench.write_top_level(folder)
     transistors = [".include toprung_dac.sp", "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac"]
-    code_transistors, out_transistors = trimmed_run(folder, "transistors", transistors)
-    code_model, out_model = trimmed_run(folder, "model", model_device(parameters))
+    code_transistors, transistors_read = trimmed_run(folder, "transistors", transistors)
+    code_model, model_read = trimmed_run(folder, "model", model_device(parameters))
+    out_transistors, out_model = transistors_read["out"], model_read["out"]
 
     print(f"fs_agreement_pct = {agreement_pct(out_model, out_transistors):.5g}")
     print(f"fs_model_v = {trim.full_scale(out_model):.7g}")
