@@ -1,6 +1,7 @@
 import json
 import os
 import stat
+import subprocess
 import sys
 
 import pytest
@@ -8,7 +9,8 @@ import pytest
 from toprung import trim, trim_bench
 
 # A stand-in for ngspice that answers the trim bench's two decks from a model of the part. It
-# refuses trim and code inputs that are neither 0 nor the supply, and logs what each deck asked for.
+# refuses trim and code inputs that are neither 0 nor the supply, fails the deck named in crash,
+# and logs what each deck asked for.
 SIMULATOR = r'''
 import json, os, re, sys
 
@@ -30,6 +32,9 @@ def level(value, supply, name):
 
 state = {"supply": None, "temp": None, "vt": [0.0] * 6, "vp": [None] * 8}
 log = {"deck": os.path.basename(sys.argv[-1]), "ops": []}
+if log["deck"] == config.get("crash"):
+    print("Error: no convergence in the operating point")
+    sys.exit(1)
 reading = None
 for line in control:
     words = line.split()
@@ -96,11 +101,14 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     monkeypatch.setenv("FAKE_NGSPICE", str(tmp_path / "fake.json"))
 
-    def start(**config):
+    def start(program=False, **config):
         config = {"base": BASE_V, "log": str(tmp_path / "log.jsonl"), **config}
         (tmp_path / "fake.json").write_text(json.dumps(config))
         (tmp_path / "log.jsonl").unlink(missing_ok=True)
-        return trim_bench.main()
+        if not program:
+            return trim_bench.main()
+        # run the bench as signoff does, to see its exit status
+        return subprocess.run([sys.executable, "-m", "toprung.trim_bench"], cwd=trim_bench.ROOT, capture_output=True, text=True)
 
     def log():
         return [json.loads(line) for line in (tmp_path / "log.jsonl").read_text().splitlines()]
@@ -108,8 +116,8 @@ def bench(tmp_path, monkeypatch):
     return start, log
 
 
-def printed(capsys):
-    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
 def error_pct(code, supply):
@@ -119,7 +127,10 @@ def error_pct(code, supply):
 def test_trim_bench_reads_every_code_and_judges_the_part(bench, capsys):
     start, log = bench
     assert start() == 0
-    figures = printed(capsys)
+    figures = printed(capsys.readouterr().out)
+    assert figures["trim_accepted"] == 1
+    assert figures["sweep_code0_v"] == pytest.approx(BASE_V, rel=1e-5)
+    assert figures["sweep_code63_v"] == pytest.approx(BASE_V * 1.005 ** 63, rel=1e-5)
     assert figures["code"] == 40
     assert figures["repeat_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["fs_error_pct"] == pytest.approx(error_pct(40, 1.62), abs=1e-4)
@@ -143,8 +154,31 @@ def test_trim_bench_needs_the_judging_run_to_repeat_the_sweep(bench, offset, pas
             start(repeat=offset)
 
 
-def test_trim_bench_judges_the_sweep_at_the_trim_supply(bench):
+def test_trim_bench_judges_the_sweep_at_the_trim_supply(bench, capsys):
     # code 62 reads 1.45 V, below the clip level at 1.8 V but above it at the corner's 1.62 V
     start, _ = bench
-    with pytest.raises(trim.TrimError, match="trim step from code 61 to 62"):
-        start(base=1.45 / 1.005 ** 62 / 1.01, glitch=62)
+    assert start(base=1.45 / 1.005 ** 62 / 1.01, glitch=62) == 0
+    assert "trim refused: trim step from code 61 to 62" in capsys.readouterr().out
+
+
+def test_trim_bench_reports_a_refused_part_as_a_figure(bench):
+    # a wrong tap at code 36 steps full scale by 1.5% from code 35
+    start, log = bench
+    done = start(program=True, glitch=36)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    assert "trim refused: trim step from code 35 to 36" in done.stdout
+    figures = printed(done.stdout)
+    assert sorted(figures) == ["sweep_code0_v", "sweep_code63_v", "trim_accepted"]
+    assert figures["trim_accepted"] == 0
+    assert [run["deck"] for run in log()] == ["readings.sp"]
+
+
+@pytest.mark.parametrize("deck", ["readings.sp", "judged.sp"])
+def test_trim_bench_still_fails_when_a_simulation_fails(bench, deck):
+    start, _ = bench
+    done = start(program=True, crash=deck)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 1
+    assert f"trim failed: ngspice failed in {deck}" in done.stderr
+    assert "trim_accepted" not in done.stdout

@@ -88,8 +88,20 @@ def main():
     readings = post.staircase(measure.read_table(folder / "trim_readings.txt", 2), steps)
     if sorted(readings) != list(range(trim.CODES)):
         raise BenchError(f"the staircase gave readings at {len(readings)} trim codes, not {trim.CODES}")
-    print(f"trim readings from {readings[0]:.4f} V to {readings[63]:.4f} V at code 255", flush=True)
-    choice = trim.choose(readings, TRIM_SUPPLY_V)
+
+    # Print the sweep's ends as figures, since a refused part has no other analog figure and
+    # signoff takes a count that every sample repeats as a sign that mismatch does not act.
+    print(f"sweep_code0_v = {readings[0]:.6g}")
+    print(f"sweep_code63_v = {readings[trim.CODES - 1]:.6g}")
+
+    # Report a refused part as a figure and judge nothing further. The sweep is whole and finite
+    # by now, so a TrimError here is production test refusing the part, not a failed run.
+    try:
+        choice = trim.choose(readings, TRIM_SUPPLY_V)
+    except trim.TrimError as refusal:
+        print(f"trim refused: {refusal}", flush=True)
+        print("trim_accepted = 0")
+        return 0
     print(f"trim code {choice.code}, bracket {choice.below} to {choice.above}", flush=True)
 
     # judge the trimmed part at the corner's supply, at 1.62 and 1.98 V, and untrimmed
@@ -114,6 +126,7 @@ def main():
     def error(name):
         return 100.0 * (trim.full_scale(judged[name]) / trim.TARGET_FS_V - 1.0)
 
+    print("trim_accepted = 1")
     print(f"fs_error_pct = {error('trimmed'):.5g}")
     print(f"fs_error_untrimmed_pct = {error('untrimmed'):.5g}")
     print(f"fs_error_1v62_pct = {error('low_supply'):.5g}")
