@@ -84,6 +84,8 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 
 The production trim reads the output at code 255 for every trim code at 27 C and 1.8 V. It ignores readings from the first one within 0.25 V of VDD, requires every step to raise full scale by 0.3% to 0.7%, needs two neighbouring readings that bracket 1.200 V, and keeps the code nearer to 1.200 V (the lower one on an exact tie). Anything else fails the part with a reason. toprung/trim.py implements the rule and toprung/trim_bench.py runs it against ngspice.
 
+The trim bench prints the two ends of its sweep, the output at code 255 at trim codes 0 and 63 (sweep_code0_v and sweep_code63_v). For a part that the trim accepts it then prints trim_accepted = 1 beside the full-scale errors and the chosen code. For a part that it refuses it prints trim_accepted = 0 and the reason, prints no full-scale error, and exits with 0, because a refused part is a result of production test. The row trim_accepted asks for 1 at every corner and mismatch sample of the full-scale error row. A failed simulation or a sweep with missing or unreadable readings still ends the bench with an error.
+
 ## Model
 
 models/toprung_dac.va is a behavioural model of the macro with the pins of toprung_dac. `make model` compiles it with OpenVAF into build/models/toprung_dac.osdi, and a deck loads it with `pre_osdi` and places it as an N device whose parameters are set on its instance line. The model has no events. Each code, trim and power-down input passes through a tanh threshold at half the supply, and the buffer's two poles are two internal nodes with `ddt`.
@@ -106,9 +108,11 @@ The testbench `model` (toprung/model_bench.py) fits every parameter from block r
 
 The bench then trims the model and the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads both at code 255 at the corner and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). It also prints the parameters, both trim codes, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figure in Results comes from the whole run. In single runs of `signoff sim signoff/toprung.toml model --corner CORNER --samples 0` at each corner on commit b9e8795, both trims chose the same code at every corner (36 at tt, 44 at ss, 28 at ff).
 
-The planted fault trim_tap_on_wrong_node wires the tap of trim code 36 onto the node of code 40. On a patched copy at tt (signoff sim, not a whole signoff run) the trim bench refuses the step from code 35 to 36 (2.48%) and exits with an error, so the full-scale error row gets no figure, and the model bench reads the transistors trimmed to code 35, vref_v of 0.6122 V instead of 0.6003 V and a gain law error of -1.94%.
+The planted fault trim_tap_on_wrong_node wires the tap of trim code 36 onto the node of code 40. On a patched copy at tt (signoff sim, not a whole signoff run) the model bench reads the transistors trimmed to code 35, vref_v of 0.6122 V instead of 0.6003 V and a gain law error of -1.94%.
 
-Sign-off does not count trim_tap_on_wrong_node as caught, because the trim bench ends in an error and gives no value, which is a crash to it and not a failing figure. The fault stays in as a listed miss in signoff/pending. The planted fault ref_core_stack_device_doubled draws XMB1 of ref_core at twice its width. It moves the model bench's VCORE from 0.2236 to 0.2444 V and its VREF temperature slope from -2.5e-5 to 2.17e-4 /C at tt, and fails fs_drift with 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot (signoff sim on a patched copy of commit ddf3554).
+The fault is meant to fail the row trim_accepted. On a patched copy of commit 48142b5, `signoff sim signoff/toprung.toml trim --corner tt` (not a whole signoff run) printed trim_accepted = 0 with the reason "trim step from code 35 to 36 moves full scale by 2.481% a code, outside 0.3% to 0.7%" and no full-scale error. With two mismatch samples it refused both parts (2.462% and 2.484%), and the row read missed with 0 in both. Without the patch, the same run on commit 48142b5 printed trim_accepted = 1, trim code 36 and a full-scale error of 0.0458%. The previous whole run counted the fault as a crash, since the bench then ended in an error, and no whole run has judged it against the new row yet.
+
+The planted fault ref_core_stack_device_doubled draws XMB1 of ref_core at twice its width. It moves the model bench's VCORE from 0.2236 to 0.2444 V and its VREF temperature slope from -2.5e-5 to 2.17e-4 /C at tt, and fails fs_drift with 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot (signoff sim on a patched copy of commit ddf3554).
 
 Note the model's limits. Its two poles follow the buffer's small-signal response (10.9 MHz at a Q of 0.65 at tt), not the slewing of a large step. It does not clip at the rails, so a negative offset gives an output below VSS at code 0. VREF does not move with the ladder code, because it is read with the ladder at code 255. The ladder weights and the buffer gain are those of the corner, and are used unchanged at the trim conditions.
 

@@ -131,4 +131,8 @@ The first model bench runs printed their readings with echo, which rounds a vect
 The helper that runs ngspice for the trim and model benches searched only the standard output for errors, while ngspice writes some of them (an unknown vector in an echo, for example) to the standard error. The helper now searches both.
 
 
-The first circuit fault planted for the model, trim_tap_on_wrong_node, wires the pass gate of trim code 36 onto the tap of code 40. In the whole run of commit ddf3554 the sign-off did not count it as caught. The production trim refuses the part, because the step from code 35 to 36 reads 2.46% against its window of 0.3 to 0.7%, so every trim run ends in an error and fs_error gets no value, and a run with no value is a crash to the sign-off, not a failing figure. Every wrong tap gives such a step, so no tap fault can fail fs_error with a value. The fault stays in as a listed miss in signoff/pending. A second fault, ref_core_stack_device_doubled, draws XMB1 of ref_core 120 um wide, its width per finger taken for the total. On a patched copy of commit ddf3554 VCORE reads 0.2444 V against 0.2236 V at tt (ref_core_dc), the model bench reads a VREF temperature slope of 2.17e-4 /C against -2.5e-5 /C and trims to code 17 instead of 36, and fs_drift reads 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot against its limit of 2% (drift, signoff sim). A narrower change of XMB1 (90 um) gave only 1.70% of VCORE drift, and a pair ratio of 16 took ff_hot out of the trim range.
+The first circuit fault planted for the model, trim_tap_on_wrong_node, wires the pass gate of trim code 36 onto the tap of code 40. In the whole run of commit ddf3554 the sign-off did not count it as caught. The production trim refused the part, because the step from code 35 to 36 reads 2.46% against its window of 0.3 to 0.7%. The trim bench then ended in an error and fs_error got no value, and a run with no value is a crash to the sign-off, not a failing figure. Every wrong tap gives such a step, so no tap fault can fail fs_error with a value.
+
+The trim bench now treats a refusal as a result. It prints trim_accepted = 0 and the reason, no full-scale error, and exits with 0, and the fault is meant to fail the new row trim_accepted. A first version printed trim_accepted alone on a refusal. In two mismatch samples of a patched copy at tt, signoff then called the row not measured, because a count that every sample repeats shows no mismatch acting. The bench now prints the two ends of its sweep beside the count. On a patched copy of commit 48142b5 (trim, signoff sim at tt, not a whole run) it refused the part at 2.481% without mismatch and at 2.462% and 2.484% in two samples, and the row read missed with 0 in both samples.
+
+A second fault, ref_core_stack_device_doubled, draws XMB1 of ref_core 120 um wide, its width per finger taken for the total. On a patched copy of commit ddf3554 VCORE reads 0.2444 V against 0.2236 V at tt (ref_core_dc), the model bench reads a VREF temperature slope of 2.17e-4 /C against -2.5e-5 /C and trims to code 17 instead of 36, and fs_drift reads 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot against its limit of 2% (drift, signoff sim). A narrower change of XMB1 (90 um) gave only 1.70% of VCORE drift, and a pair ratio of 16 took ff_hot out of the trim range.
