@@ -23,8 +23,13 @@ wrdata startup_final.txt final
 * ramp the supply from 0
 let ramp_start = -$corner_vdd
 alter @vramp[pwl] = [ 0 $&ramp_start 10u 0 ]
-save v(out)
+save v(out) i(vsup)
 tran 20n 120u
 wrdata startup.txt v(out)
+
+* supply current in power-down, once the release of PD at 60 us has died away
+meas tran powerdown_current avg i(vsup) from=65u to=70u
+let powerdown_ua = -1e6 * powerdown_current
+echo "powerdown_ua = $&powerdown_ua"
 .endc
 .end

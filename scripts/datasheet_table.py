@@ -66,6 +66,7 @@ ROWS = [
     Row("Phase margin, output loop", "trim codes 0, 31 and 63, ladder codes 8, 85 and 255", "deg", "out_loop_pm", "min", 1),
     Row("Start-up after the supply ramp", "from the start of a 0 to VDD ramp of 10 us, to within 0.5 LSB at code 128", "us", "startup.ramp_us", "max", 1),
     Row("Start-up after PD release", "to within 0.5 LSB at code 128", "us", "startup.release_us", "max", 1),
+    Row("Supply current in power-down", "PD high, OUT pulled to VSS into the rated load", "uA", "startup.powerdown_ua", "max", 3),
     Row("Model full-scale agreement", "Verilog-A model against the transistors", "%", "model_fs", "range", 2,
         "pending: the Verilog-A model is not built yet"),
 ]
@@ -171,6 +172,11 @@ class Run:
         """(value, corner, sample) of a row or printed figure."""
         return self.rows.get(source) or self.printed.get(source, [])
 
+    def place(self):
+        """The run folder from build/ on, since a run made in another clone has its own root."""
+        parts = self.folder.resolve().parts
+        return "/".join(parts[parts.index("build"):]) if "build" in parts else self.folder.name
+
     def describe(self, ladder):
         command = "signoff run" if self.verdict else "signoff sim"
         words = [f"`{command} {CONFIG}`" + (f" ({self.verdict})" if self.verdict else ""),
@@ -178,7 +184,7 @@ class Run:
                  "at " + ", ".join(self.corners),
                  "with mismatch samples" if self.samples else "without mismatch",
                  f"on the {'extracted ladder' if ladder == 'extracted' else 'ladder schematic'} and the other blocks' schematics",
-                 f"folder {self.folder.relative_to(ROOT) if self.folder.is_relative_to(ROOT) else self.folder}"]
+                 f"folder {self.place()}"]
         return ", ".join(words)
 
 

@@ -79,11 +79,13 @@ def figures(folder):
     return found
 
 
-def refusal(folder):
-    for line in (folder / "command.log").read_text().splitlines():
-        if line.startswith("trim refused:"):
-            return line[len("trim refused:"):].strip()
-    return "no reason printed"
+def reason(folder, prefix):
+    """What a draw printed after the prefix, such as its trim refusal or its failure."""
+    log = folder / "command.log"
+    for line in (log.read_text().splitlines() if log.is_file() else []):
+        if line.startswith(prefix):
+            return line[len(prefix):].strip()
+    return "no log" if not log.is_file() else "no reason printed"
 
 
 def draws(name, bench, corner, samples):
@@ -94,10 +96,10 @@ def draws(name, bench, corner, samples):
         found = figures(folder)
         needed = DRAW_FIGURES + (JUDGED_FIGURES if found and found.get("trim_accepted") == 1 else [])
         if found is None or any(key not in found for key in needed):
-            failed.append(sample)
+            failed.append((sample, reason(folder, "records failed:")))
             continue
         if found["trim_accepted"] != 1:
-            found["refusal"] = refusal(folder)
+            found["refusal"] = reason(folder, "trim refused:")
         found["sample"] = sample
         results.append(found)
     return results, failed
@@ -127,8 +129,12 @@ def draw_section(corner, samples, results, failed, bounds):
              and found in fs_ok and found in drift_ok]
 
     lines = [f"### {corner}, {samples} draws", ""]
-    lines.append(f"{len(results)} draws gave figures and {len(failed)} failed to simulate"
-                 + (f" (samples {', '.join(map(str, failed[:20]))}{' and more' if len(failed) > 20 else ''})." if failed else "."))
+    lines.append(f"{len(results)} draws gave figures and {len(failed)} gave none." + (" A draw without figures counts as outside every limit below." if failed else ""))
+    lines += [""] if failed else []
+    for sample, why in failed[:20]:
+        lines.append(f"- sample {sample}: {why}")
+    if len(failed) > 20:
+        lines.append(f"- and {len(failed) - 20} more")
     lines += ["", "| Figure | Minimum | Median | Mean | Sigma | 99th percentile | Maximum |", "|---|---|---|---|---|---|---|"]
     for label, key, digits in (("Largest abs(DNL), LSB", "dnl_max_lsb", 4), ("Largest abs(INL), LSB", "inl_max_lsb", 4),
                                ("Full-scale error after trim, %", "fs_error_pct", 3), ("Full-scale drift, %", "fs_drift_pct", 3),
@@ -141,14 +147,14 @@ def draw_section(corner, samples, results, failed, bounds):
         values = spread([found["vref_v"] for found in results])
         lines.append("| VREF at trim code 36, V | " + " | ".join(f"{values[column]:.5f}" for column in
                                                                ("min", "median", "mean", "sigma", "q99", "max")) + " |")
-    lines += ["", "| Within the limit | Fraction of draws that gave figures |", "|---|---|",
-              f"| Trim accepted | {percent(len(accepted), len(results))} |",
-              f"| abs(DNL) at most {bounds['dnl']} LSB | {percent(len(dnl_ok), len(results))} |",
-              f"| abs(INL) at most {bounds['inl']} LSB | {percent(len(inl_ok), len(results))} |",
-              f"| Monotonic | {percent(len(monotonic), len(results))} |",
-              f"| Full-scale error {bounds['fs_error'][0]} to {bounds['fs_error'][1]}% | {percent(len(fs_ok), len(results))} |",
-              f"| Full-scale drift {bounds['fs_drift'][0]} to {bounds['fs_drift'][1]}% | {percent(len(drift_ok), len(results))} |",
-              f"| All of the above (trim yield) | {percent(len(whole), len(results))} |"]
+    lines += ["", "| Within the limit | Fraction of all draws |", "|---|---|",
+              f"| Trim accepted | {percent(len(accepted), samples)} |",
+              f"| abs(DNL) at most {bounds['dnl']} LSB | {percent(len(dnl_ok), samples)} |",
+              f"| abs(INL) at most {bounds['inl']} LSB | {percent(len(inl_ok), samples)} |",
+              f"| Monotonic | {percent(len(monotonic), samples)} |",
+              f"| Full-scale error {bounds['fs_error'][0]} to {bounds['fs_error'][1]}% | {percent(len(fs_ok), samples)} |",
+              f"| Full-scale drift {bounds['fs_drift'][0]} to {bounds['fs_drift'][1]}% | {percent(len(drift_ok), samples)} |",
+              f"| All of the above (trim yield) | {percent(len(whole), samples)} |"]
     misses = [found for found in results if found not in whole]
     if misses:
         lines += ["", "Draws outside a limit:", ""]
@@ -211,7 +217,7 @@ def main():
         if not stamp.is_file():
             raise RecordError("no runs to reuse; run without --reuse first")
         made, *lines = stamp.read_text().splitlines()
-        commands = dict(line.split("\t") for line in lines)
+        commands = dict(line.split("\t", 1) for line in lines)
     else:
         for name, bench, corners, samples in plan:
             command, minutes = simulate(bench, corners, samples, name, options.cores)
@@ -240,7 +246,8 @@ def main():
     text += ["## Trimmed full scale against temperature", "",
              "Each corner's model is fitted without mismatch. The model and the transistors are each trimmed by the benches' "
              "search at 1.8 V and 27 C and then swept from -40 to 125 C at the corner's supply. Drift is the largest change "
-             "from 27 C, and the model error is the model's full scale over the transistors' less one.", "",
+             "from 27 C, and the model error is the model's full scale over the transistors' less one. The cold and hot corners of "
+             "one process share their supply, so their sweeps differ only in the corner point that the model is fitted at.", "",
              *temperature_section("temperature"), ""]
     RECORDS.write_text("\n".join(text))
     print(f"wrote {RECORDS.relative_to(ROOT)}", flush=True)

@@ -63,7 +63,7 @@ make run      # the whole DAC at typical: every bench at tt without mismatch, wi
 make test     # the tests, then signoff run on each configuration in signoff/ (what .ci/run calls)
 ```
 
-`make run CORNER=ss_hot` runs the benches at another corner. `make tables` sweeps the sizing tables in tables/ again from the kit's models.
+`make run CORNER=ss_hot` runs the benches at another corner. `make tables` sweeps the sizing tables in tables/ again from the kit's models. `make datasheet` plots the datasheet's curves from fresh runs at tt, and `make records` writes doc/records.md, the long records through the model (about 40 minutes on 6 cores).
 
 ## Layout of the repository
 
@@ -71,14 +71,14 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 |---|---|
 | cells/ | The blocks and the top level |
 | benches/ | ngspice testbenches; function.sp and linearity.sp are written by scripts/gen_code_benches.py |
-| toprung/ | Measurements, the production trim procedure, the trim testbench and the model testbench |
+| toprung/ | Measurements, the production trim procedure, the trim, model and records testbenches |
 | models/ | The Verilog-A model of the macro, compiled by `make model` |
-| scripts/ | Table sweeps and netlist generators |
+| scripts/ | Table sweeps, netlist generators, the datasheet's table and curves, and the records |
 | layout/ | The gdstk script that draws the ladder core, and its plot |
 | tables/ | gm/ID, switch and inverter tables, written by scripts/sweep_tables.py |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurements and the trim procedure, with their cases |
-| doc/ | Design notes, the design review and the record of runs |
+| doc/ | The datasheet, design notes, the design review, the record of runs and the records through the model |
 
 ## Trim
 
