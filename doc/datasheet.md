@@ -98,7 +98,7 @@ A: `signoff run signoff/toprung.toml` (FAIL), every bench, at tt, ss_cold, ss_ho
 
 ## Production trim
 
-The gain of the reference buffer is set by T[5:0], so a single trim at 27 C takes out the spread of the reference and the output offset. The trim testbench at tt (`signoff sim` on the ladder schematic, no mismatch, commit 037fdcb) reads FS from 1.022 V at trim code 0 to 1.382 V at code 63, in steps of 0.415% to 0.558%, because the taps of the trim string are evenly spaced. Trim every part once on the tester at 1.8 V and 27 C, as follows.
+The gain of the reference buffer is set by T[5:0], so a single trim at 27 C takes out the spread of the reference and the output offset. The trim testbench at tt (`signoff sim` on the extracted ladder, no mismatch, commit 48142b5) reads FS from 1.022 V at trim code 0 to 1.382 V at code 63. On the ladder schematic (commit 037fdcb) the steps were 0.415% to 0.558%, rising with the code because the taps of the trim string are evenly spaced. Trim every part once on the tester at 1.8 V and 27 C, as follows.
 
 1. Hold PD at 0 and the code at 255.
 2. Read OUT at every trim code from 0 to 63. The rule needs all 64 readings.
@@ -122,9 +122,23 @@ program_trim(choice.code)
 
 Note that the trim takes the error of your tester's reading into FS one for one, so the tester must resolve OUT to well below one trim step (about 6 mV at 1.2 V).
 
+## Yield over mismatch (model)
+
+The sign-off runs 30 mismatch draws a corner through the transistors. For the spread of a larger population, the records in [records.md](records.md) fit the Verilog-A model to each mismatch draw's block runs (the extracted ladder and the reference chain with the output buffer), trim the model by the production rule, and judge it against the limits of the electrical characteristics. These figures come from the model, not from the transistors, and were made by `make records` on commit ea7b0ad.
+
+| Corner | Draws | Largest abs(DNL), LSB | Largest abs(INL), LSB | Full-scale error after trim, % | Full-scale drift, % | Within every limit |
+|---|---|---|---|---|---|---|
+| tt | 500 | 0.263 | 0.137 | -0.254 to 0.254 | 0.237 to 1.188 | 500 |
+| ss_cold | 100 | 0.143 | 0.077 | -0.327 to 0.174 | 0.372 to 0.983 | 100 |
+| ss_hot | 100 | 0.152 | 0.080 | -0.330 to 0.171 | 0.376 to 1.030 | 100 |
+| ff_cold | 100 | 0.149 | 0.079 | -0.179 to 0.278 | -0.492 to 1.046 | 99 |
+| ff_hot | 100 | 0.154 | 0.081 | -0.176 to 0.281 | -0.485 to 1.042 | 99 |
+
+Every draw that gave figures was monotonic and accepted by the trim. One draw (the same mismatch draw at ff_cold and ff_hot) gave no figures, because its output buffer could not source the 100 uA beyond the rated load with which the model's output resistance is fitted. It counts as a miss here. The same records show that the model's full scale stays within 0.26% of the transistors' from -40 to 125 C at every corner, against the 0.5% that the model row asks at the corner alone.
+
 ## Power-down
 
-With PD at 1 the reference core, both buffers and their bias are switched off, and VREF and OUT are pulled to VSS. The code and trim inputs may stay driven. After PD returns to 0, or after the supply ramps up, the reference starts by itself and OUT reaches its final value within the start-up time of the table above. The supply current in power-down has not been simulated yet.
+With PD at 1 the reference core, both buffers and their bias are switched off, and VREF and OUT are pulled to VSS. The code and trim inputs may stay driven. After PD returns to 0, or after the supply ramps up, the reference starts by itself and OUT reaches its final value within the start-up time of the table above. The supply current in power-down is in the table above, from the start-up bench, where PD is held high from 60 to 70 us and the current is the mean from 65 to 70 us.
 
 ## Curves
 
@@ -134,23 +148,23 @@ Each curve below was plotted by scripts/plot_datasheet.py (`make datasheet`) fro
 
 ![DNL and INL against code](linearity.png)
 
-*DNL and INL against the endpoint line through codes 8 and 255, from the linearity bench (`signoff sim` at tt, 1.8 V and 27 C, schematic ladder and the other blocks' schematics, no mismatch, commit 82118be). The largest |DNL| is 0.0433 LSB and the largest |INL| 0.0284 LSB. These are systematic errors only, because the run has no mismatch.*
+*DNL and INL against the endpoint line through codes 8 and 255, from the linearity bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). The largest |DNL| is 0.0261 LSB and the largest |INL| 0.0288 LSB. These are systematic errors only, because the run has no mismatch.*
 
 ![Full scale against temperature](drift.png)
 
-*Change of full scale from its value at 27 C, from the drift bench (`signoff sim` at tt, 1.8 V and 27 C, schematic ladder and the other blocks' schematics, no mismatch, commit 82118be). The part is trimmed at 27 C (trim code 36, FS 1.2006 V) and then swept from -40 to 125 C, where it moves by at most +0.42%. The dashed curves force trim codes 0, 31 and 63.*
+*Change of full scale from its value at 27 C, from the drift bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). The part is trimmed at 27 C (trim code 36, FS 1.2006 V) and then swept from -40 to 125 C, where it moves by at most +0.42%. The dashed curves force trim codes 0, 31 and 63.*
 
 ![Step from code 0 to 255](settling.png)
 
-*OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF, from the settling bench (`signoff sim` at tt, 1.8 V and 27 C, schematic ladder and the other blocks' schematics, no mismatch, commit 82118be). OUT stays within 0.5 LSB after 157 ns, and VREF moves by at most 46 mV on this edge.*
+*OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF, from the settling bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). OUT stays within 0.5 LSB after 156 ns, and VREF moves by at most 65 mV on this edge.*
 
 ![Supply rejection against frequency](psrr.png)
 
-*Rejection of a small signal on VDD at OUT, code 128, from the psrr bench (`signoff sim` at tt, 1.8 V and 27 C, schematic ladder and the other blocks' schematics, no mismatch, commit 82118be): 54.5 dB at DC and 19.7 dB at 1 MHz.*
+*Rejection of a small signal on VDD at OUT, code 128, from the psrr bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb): 54.4 dB at DC and 19.7 dB at 1 MHz.*
 
 ![Loop gain and phase of both buffers](stability.png)
 
-*Loop gain of the reference buffer and of the output buffer, each broken where all of its feedback crosses, from the stability bench (`signoff sim` at tt, 1.8 V and 27 C, schematic ladder and the other blocks' schematics, no mismatch, commit 82118be). The worst case of each loop is drawn in red: 57.8 deg at 7.5 MHz for the reference loop (trim code 0, ladder code 255) and 67.7 deg at 9.8 MHz for the output loop (trim code 63, ladder code 255).*
+*Loop gain of the reference buffer and of the output buffer, each broken where all of its feedback crosses, from the stability bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). The worst case of each loop is drawn in red: 60.4 deg at 7.8 MHz for the reference loop (trim code 0, ladder code 255) and 67.9 deg at 9.8 MHz for the output loop (trim code 63, ladder code 255).*
 
 ![Ladder core layout](r2r_ladder_layout.png)
 
