@@ -225,4 +225,4 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - minor
      - ref_amp closed-loop output resistance at most 4.4 ohm.
      - ref_amp_loop at tt, ss_hot and ff_hot.
-     - 1.03 ohm at tt, 1.69 at ss_hot, 4.33 at ff_hot with the reservoir in place, 1.12 at ss_cold (commit 7ec53ec) and 0.73 at ff_cold (commit 652945d, extracted ladder). 4.71 ohm at the crossing ff, 1.62 V, 125 C misses the budget and is listed in signoff/pending.
+     - 1.03 ohm at tt, 1.69 at ss_hot, 4.33 at ff_hot with the reservoir in place, 1.12 at ss_cold (commit 7ec53ec) and 0.73 at ff_cold (commit 652945d, extracted ladder). The crossing ff, 1.62 V, 125 C read 4.71 ohm, over the budget, before the ref_amp output sink was raised to 90 uA. After it (ref_amp_loop, commit 7685cea) the crossing reads 3.69 ohm and every other corner and 125 C crossing at most 3.38 ohm, so the budget is met.
