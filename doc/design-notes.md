@@ -80,6 +80,34 @@ The second attempt kept the lead capacitor and used a 2 kOhm nulling resistor al
 
 The third attempt raised the Miller capacitor from 17 to 21 um square (0.58 to 0.88 pF). The crossing read 59.4 deg, still short, and ff_cold 71.8 deg. The crossover at ss_hot fell from 6.20 to 3.95 MHz, below the 4.5 MHz the capacitor was sized for, and settling grew to 214 ns at tt, so it was dropped. None of the three moved the mid-scale offset or the code-8 error. The cells are as before the attempts, and the 60 deg target stays missed at both cases.
 
+### Source limit of the pull-up
+
+In the records through the model (commit 4ba1ddb), draw 60 at ff_cold could not carry the chain run's 100 uA probe, and OUT fell by 99 mV at the trim0 point. The probe was swept on a copy of that draw's chain deck at the trim0 settings (ngspice, 1.8 V, 27 C). OUT fell by 1 mV once the outside load reached 198 uA, with XMP7 at 224 uA. The same deck without mismatch reached 282 uA outside and 309 uA in XMP7. The shortfall of that draw splits into four factors, as the table shows.
+
+| Factor | Draw 60 | Without mismatch | Share of the limit |
+|---|---|---|---|
+| IB from ref_core | 3.96 uA | 4.80 uA | 0.825 |
+| XMBN to XMB0 current ratio | 0.538 | 0.580 | 0.928 |
+| XMP7 to XMPZ current ratio (K) | 16.40 | 17.25 | 0.951 |
+| XMNI to XMNB current ratio | 6.95 | 6.94 | 1.00 |
+
+XMPZ's threshold was 3.0 mV lower and XMP7's 0.7 mV higher than without mismatch, which costs 5% of K. XMBN's threshold was 5.6 mV higher, which costs 7% of I0, so the NB mirror took more than the pull-up mirror. The sizing itself left no room for either. XMPZ sits at VSD 1.2 V and XMP7 near 0.7 V, so K reads 17 instead of 20, and I0 reads about 4 x IB. With IB at its minimum of 3.75 uA and no mismatch, a deck of out_amp and out_gain from out_amp_loop's netlists (full scale, 10 kOhm) sourced only 212 to 218 uA outside before OUT fell by 1 mV, 234 to 243 uA in XMP7, at all five corners. The feedback divider takes about 20 uA and the pull-down floor about 4 uA on top of the 220 uA load.
+
+Three attempts were run with signoff sim, schematic, no mismatch, at commit 4ba1ddb plus the change. Each was run with out_amp_loop and out_amp_step at tt, ss_cold, ss_hot, ff_cold and ff_hot, stability at tt and ff_cold, and settling and power at tt, and these runs were compared with the same runs of commit 4ba1ddb. The drop is OUT's fall at trim0 on a copy of the draw 60 deck at ff_cold (ngspice), and the limit is the lowest outside current of the five corners at IB 3.75 uA.
+
+| Attempt | Drop, draw 60 | Limit | out_amp_loop margin | stability tt / ff_cold | out_amp_step settling, tt | settling tt, rise / fall | Power, tt |
+|---|---|---|---|---|---|---|---|
+| none | 99.0 mV | 212 uA, ss_cold | 58.0 deg at ff_cold, 59.1 at ss_cold | 67.9 / 56.6 deg | 144 ns | 156 / 181 ns | 0.848 mW |
+| XMNI 64 um, I0 4 x IB | 0.06 mV | 252 uA, ss_cold | 60.3 at ff_cold, 62.2 at ss_cold | 70.1 / 59.5 deg | 163 ns | 157 / 199 ns | 0.874 mW |
+| XMP7 76.8 um, K 24 | 0.06 mV | 257 uA, ss_cold | 60.4 at ff_cold, 56.2 at ss_cold | 70.4 / 59.7 deg | 143 ns | 158 / 174 ns | 0.859 mW |
+| XMNI 64 um and XMN8 8.2 um | 0.06 mV | 250 uA, ss_cold | 60.4 at ff_cold, 61.4 at ss_cold | 70.2 / 59.6 deg | 143 ns | 157 / 200 ns | 0.866 mW |
+
+The first attempt raised I0 to 4 x IB. The margin rose at every corner, but the fall to code 0 settled in 163 ns at tt instead of 139 ns (out_amp_loop). X must now rise further before the replica cuts off the pull-up, and with the replica widened by the same ratio (third attempt) the fall read 139 ns again. It was dropped.
+
+The second attempt raised K to 24 and left I0 and N alone. The larger gate of XMP7 cut the margin by 2.9 deg at ss_cold and 2.4 deg at ff_hot, and out_amp_step settled in 124 ns at ff_cold instead of 109 ns, so it was dropped.
+
+The third attempt raised I0 to 4 x IB and widened the replica XMN8 by the same ratio, so the pull-up is still cut off at N x I0 = 11.7 x IB. The margin rose at every corner (the least rise 0.9 deg at ss_hot), and settling in out_amp_loop and out_amp_step was faster or within 3 ns, the worst 2.6 ns later on the rise at ss_hot (out_amp_loop). The settling bench of the whole DAC at tt read 157 ns on the rise instead of 156 ns and 200 ns on the fall instead of 181 ns, so it was not kept either. The cell is as before the attempts. The source limit stays short of the 220 uA load at IB 3.75 uA, and draw 60 still drops 99 mV at ff_cold. The third attempt is the nearest, and the growth of the whole DAC's fall at tt is not yet explained.
+
 ## Ladder and trim string
 
 The plan asked for 64 geometric taps built from one short device, which cannot both hold. The taps are evenly spaced instead, one unit per step, so every section is the same device and the gain's temperature coefficient does not depend on the trim code. The gain steps then run from 0.41% at code 0 to 0.56% at code 63 (mean 0.48%), inside the trim procedure's window of 0.3% to 0.7%.
