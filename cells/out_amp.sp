@@ -49,14 +49,15 @@ XCC X OUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, crossover 4.5 MHz at s
 
 * pull-down and its replica
 XMN6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.7 ps=37.7
-XMN8 R X VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 ad=2.09 as=2.09 pd=15 ps=15 $ N = 3.3
+XMN8 R X VSS VSS sky130_fd_pr__nfet_01v8 w=8.2 l=0.5 ad=2.38 as=2.38 pd=17 ps=17 $ N = 2.9, so the pull-up still cuts off at N I0 = 11.7 IB
 XMPR R R VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPRB Z R VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-up driven by I0 minus the replica current
-* I0 is 3.5 x IB and the pull-up is K = 20 x MPZ, so it reaches about 260 uA at IB 3.75 uA.
-* K / N = 6 sets the quiescent pull-down current near (K I0 - ILOAD) / 7.
-XMNI Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=8 nf=8 ad=10.2 as=10.2 pd=72.9 ps=72.9
+* I0 is 4 x IB and the pull-up is K = 20 x MPZ, about 17 at the drain voltages they sit at, so it sources
+* 250 uA outside at IB 3.75 uA, above the 220 uA of 10 V/us into the rated load, with room for mismatch.
+* K / N = 6.8 sets the quiescent pull-down current near (K I0 - ILOAD) / 7.8.
+XMNI Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
 XMPZ Z Z VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * 4e-6 A/um at L 0.5 gives vdsat 0.20 V at ss_cold (tables/mos.csv)
 XMP7 OUT Z VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9

@@ -93,7 +93,7 @@ In the records through the model (commit 4ba1ddb), draw 60 at ff_cold could not 
 
 XMPZ's threshold was 3.0 mV lower and XMP7's 0.7 mV higher than without mismatch, which costs 5% of K. XMBN's threshold was 5.6 mV higher, which costs 7% of I0, so the NB mirror took more than the pull-up mirror. The sizing itself left no room for either. XMPZ sits at VSD 1.2 V and XMP7 near 0.7 V, so K reads 17 instead of 20, and I0 reads about 4 x IB. With IB at its minimum of 3.75 uA and no mismatch, a deck of out_amp and out_gain from out_amp_loop's netlists (full scale, 10 kOhm) sourced only 212 to 218 uA outside before OUT fell by 1 mV, 234 to 243 uA in XMP7, at all five corners. The feedback divider takes about 20 uA and the pull-down floor about 4 uA on top of the 220 uA load.
 
-Three attempts were run with signoff sim, schematic, no mismatch, at commit 4ba1ddb plus the change. Each was run with out_amp_loop and out_amp_step at tt, ss_cold, ss_hot, ff_cold and ff_hot, stability at tt and ff_cold, and settling and power at tt, and these runs were compared with the same runs of commit 4ba1ddb. The drop is OUT's fall at trim0 on a copy of the draw 60 deck at ff_cold (ngspice), and the limit is the lowest outside current of the five corners at IB 3.75 uA.
+Three attempts were run with signoff sim, no mismatch, the extracted ladder and the other blocks' schematics, at commit 4ba1ddb plus the change. Each was run with out_amp_loop and out_amp_step at tt, ss_cold, ss_hot, ff_cold and ff_hot, stability at tt and ff_cold, and settling and power at tt, and these runs were compared with the same runs of commit 4ba1ddb. The drop is OUT's fall at trim0 on a copy of the draw 60 deck at ff_cold (ngspice), and the limit is the lowest outside current of the five corners at IB 3.75 uA.
 
 | Attempt | Drop, draw 60 | Limit | out_amp_loop margin | stability tt / ff_cold | out_amp_step settling, tt | settling tt, rise / fall | Power, tt |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The first attempt raised I0 to 4 x IB. The margin rose at every corner, but the 
 
 The second attempt raised K to 24 and left I0 and N alone. The larger gate of XMP7 cut the margin by 2.9 deg at ss_cold and 2.4 deg at ff_hot, and out_amp_step settled in 124 ns at ff_cold instead of 109 ns, so it was dropped.
 
-The third attempt raised I0 to 4 x IB and widened the replica XMN8 by the same ratio, so the pull-up is still cut off at N x I0 = 11.7 x IB. The margin rose at every corner (the least rise 0.9 deg at ss_hot), and settling in out_amp_loop and out_amp_step was faster or within 3 ns, the worst 2.6 ns later on the rise at ss_hot (out_amp_loop). The settling bench of the whole DAC at tt read 157 ns on the rise instead of 156 ns and 200 ns on the fall instead of 181 ns, so it was not kept either. The cell is as before the attempts. The source limit stays short of the 220 uA load at IB 3.75 uA, and draw 60 still drops 99 mV at ff_cold. The third attempt is the nearest, and the growth of the whole DAC's fall at tt is not yet explained.
+The third attempt raised I0 to 4 x IB and widened the replica XMN8 by the same ratio, so the pull-up is still cut off at N x I0 = 11.7 x IB. The margin rose at every corner (the least rise 0.9 deg at ss_hot), and settling in out_amp_loop and out_amp_step was faster or within 3 ns, the worst 2.6 ns later on the rise at ss_hot (out_amp_loop). The settling bench of the whole DAC at tt read 157 ns on the rise instead of 156 ns and 200 ns on the fall instead of 181 ns. On the fall both runs approach code 0 through a slow tail just above 0.5 LSB. Before and after the change OUT reads 0.70 LSB from its final value 170 ns after the edge, 0.50 and 0.61 LSB at 180 ns, 0.44 and 0.49 LSB at 200 ns, and 0.28 and 0.25 LSB at 220 ns, so a tenth of an LSB in that tail moves the crossing of the band by 19 ns. The fall is not a row of the specification, and the rise that is grew by 1 ns. This attempt is kept (cells/out_amp.sp), because it gives the source limit room for mismatch, lifts the output loop's margin and fixes draw 60.
 
 ## Ladder and trim string
 
