@@ -124,17 +124,17 @@ Note that the trim takes the error of your tester's reading into FS one for one,
 
 ## Yield over mismatch (model)
 
-The sign-off runs 30 mismatch draws a corner through the transistors. For the spread of a larger population, the records in [records.md](records.md) fit the Verilog-A model to each mismatch draw's block runs (the extracted ladder and the reference chain with the output buffer), trim the model by the production rule, and judge it against the limits of the electrical characteristics. These figures come from the model, not from the transistors, and were made by `make records` on commit ea7b0ad.
+The sign-off runs 30 mismatch draws a corner through the transistors. For the spread of a larger population, the records in [records.md](records.md) fit the Verilog-A model to each mismatch draw's block runs (the extracted ladder and the reference chain with the output buffer), trim the model by the production rule, and judge it against the limits of the electrical characteristics. These figures come from the model, not from the transistors, and were made by `make records` on commit abb3742.
 
 | Corner | Draws | Largest abs(DNL), LSB | Largest abs(INL), LSB | Full-scale error after trim, % | Full-scale drift, % | Within every limit |
 |---|---|---|---|---|---|---|
-| tt | 500 | 0.263 | 0.137 | -0.254 to 0.254 | 0.237 to 1.188 | 500 |
+| tt | 500 | 0.263 | 0.137 | -0.255 to 0.242 | 0.238 to 1.188 | 500 |
 | ss_cold | 100 | 0.143 | 0.077 | -0.327 to 0.174 | 0.372 to 0.983 | 100 |
-| ss_hot | 100 | 0.152 | 0.080 | -0.330 to 0.171 | 0.376 to 1.030 | 100 |
-| ff_cold | 100 | 0.149 | 0.079 | -0.179 to 0.278 | -0.492 to 1.046 | 99 |
-| ff_hot | 100 | 0.154 | 0.081 | -0.176 to 0.281 | -0.485 to 1.042 | 99 |
+| ss_hot | 100 | 0.152 | 0.080 | -0.329 to 0.172 | 0.375 to 1.029 | 100 |
+| ff_cold | 100 | 0.149 | 0.079 | -0.178 to 0.282 | -0.491 to 1.046 | 100 |
+| ff_hot | 100 | 0.154 | 0.081 | -0.181 to 0.285 | -0.484 to 1.042 | 100 |
 
-Every draw that gave figures was monotonic and accepted by the trim. One draw (the same mismatch draw at ff_cold and ff_hot) gave no figures, because its output buffer could not source the 100 uA beyond the rated load with which the model's output resistance is fitted. It counts as a miss here. The same records show that the model's full scale stays within 0.26% of the transistors' from -40 to 125 C at every corner, against the 0.5% that the model row asks at the corner alone.
+Every draw was monotonic and accepted by the trim. The same records show that the model's full scale stays within 0.26% of the transistors' from -40 to 125 C at every corner, against the 0.5% that the model row asks at the corner alone. In the first records (commit ea7b0ad) one draw at ff could not source the 100 uA beyond the rated load with which the model's output resistance is fitted, which led to the larger pull-up current of the output buffer.
 
 ## Power-down
 
