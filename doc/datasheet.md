@@ -148,23 +148,23 @@ Each curve below was plotted by scripts/plot_datasheet.py (`make datasheet`) fro
 
 ![DNL and INL against code](linearity.png)
 
-*DNL and INL against the endpoint line through codes 8 and 255, from the linearity bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). The largest |DNL| is 0.0261 LSB and the largest |INL| 0.0288 LSB. These are systematic errors only, because the run has no mismatch.*
+*DNL and INL against the endpoint line through codes 8 and 255, from the linearity bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). The largest |DNL| is 0.0262 LSB and the largest |INL| 0.0285 LSB. These are systematic errors only, because the run has no mismatch.*
 
 ![Full scale against temperature](drift.png)
 
-*Change of full scale from its value at 27 C, from the drift bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). The part is trimmed at 27 C (trim code 36, FS 1.2006 V) and then swept from -40 to 125 C, where it moves by at most +0.42%. The dashed curves force trim codes 0, 31 and 63.*
+*Change of full scale from its value at 27 C, from the drift bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). The part is trimmed at 27 C (trim code 36, FS 1.2006 V) and then swept from -40 to 125 C, where it moves by at most +0.42%. The dashed curves force trim codes 0, 31 and 63.*
 
 ![Step from code 0 to 255](settling.png)
 
-*OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF, from the settling bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). OUT stays within 0.5 LSB after 156 ns, and VREF moves by at most 65 mV on this edge.*
+*OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF, from the settling bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). OUT stays within 0.5 LSB after 157 ns, and VREF moves by at most 65 mV on this edge.*
 
 ![Supply rejection against frequency](psrr.png)
 
-*Rejection of a small signal on VDD at OUT, code 128, from the psrr bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb): 54.4 dB at DC and 19.7 dB at 1 MHz.*
+*Rejection of a small signal on VDD at OUT, code 128, from the psrr bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea): 54.4 dB at DC and 19.7 dB at 1 MHz.*
 
 ![Loop gain and phase of both buffers](stability.png)
 
-*Loop gain of the reference buffer and of the output buffer, each broken where all of its feedback crosses, from the stability bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 4ba1ddb). The worst case of each loop is drawn in red: 60.4 deg at 7.8 MHz for the reference loop (trim code 0, ladder code 255) and 67.9 deg at 9.8 MHz for the output loop (trim code 63, ladder code 255).*
+*Loop gain of the reference buffer and of the output buffer, each broken where all of its feedback crosses, from the stability bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). The worst case of each loop is drawn in red: 60.4 deg at 7.8 MHz for the reference loop (trim code 0, ladder code 255) and 70.2 deg at 10.0 MHz for the output loop (trim code 63, ladder code 255).*
 
 ![Ladder core layout](r2r_ladder_layout.png)
 
