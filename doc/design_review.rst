@@ -141,13 +141,13 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - blocking
      - Drivers moved to the cell ladder_driver, nine instances; the termination is a ninth leg built like the others.
      - psrr, startup and stability at ff_cold.
-     - psrr 61.8 dB, startup 8.7 us (target 0.603 V), stability 55.6 deg (reference) and 56.4 deg (output), all at ff_cold with converged operating points. In the whole run of commit ddf3554 with the extracted ladder every bench has its value at ff_cold: stability 57.7 and 56.6 deg, start-up 8.7 us.
+     - psrr 61.8 dB, startup 8.7 us (target 0.603 V), stability 55.6 deg (reference) and 56.4 deg (output), all at ff_cold with converged operating points. In the whole run of commit 9b60603 with the extracted ladder every bench has its value at ff_cold: stability 57.7 and 59.6 deg, start-up 8.8 us.
    * - 16
      - The output lead capacitor inside out_amp bypasses the loop break.
      - serious
      - Lead capacitor in out_gain across the top feedback arm; both injections at the out_amp output; loop recompensated.
      - stability at every corner; out_amp_loop at every corner and at ff, 1.62 V, 125 C.
-     - Output loop 67.9 deg at tt, 66.3 at ss_cold, 74.4 at ss_hot, 56.6 at ff_cold and 63.5 at ff_hot, reference loop 57.7 to 61.2 deg (stability, whole run of commit ddf3554, extracted ladder); out_amp_loop 58.0 to 79.1 deg over every corner. The 60 deg target is missed at ff_cold, and by the reference loop at ff_hot; three recorded attempts on the output loop and one kept change on the reference loop are in doc/design-notes.md. The output loop is taken at code 8, because at code 0 OUT rests on VSS at ff_cold and no loop exists (doc/design-notes.md).
+     - Output loop 70.2 deg at tt, 68.6 at ss_cold, 76.4 at ss_hot, 59.6 at ff_cold and 66.2 at ff_hot, reference loop 57.7 to 61.2 deg (stability, whole run of commit 9b60603, extracted ladder). The 60 deg target is missed at ff_cold by both loops, and by the reference loop at ff_hot; three recorded attempts on the output loop, the kept rise of out_amp's pull-up current (56.6 to 59.6 deg at ff_cold) and one kept change on the reference loop are in doc/design-notes.md. The output loop is taken at code 8, because at code 0 OUT rests on VSS at ff_cold and no loop exists (doc/design-notes.md).
    * - 17
      - The PTAT step of the unequal pair does not reach VCORE.
      - serious
@@ -171,13 +171,13 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - Controlled gate edges, VREF reservoir, pull-down floor in out_amp.
      - settling prints overshoot_mv and vref_excursion_mv over 0 to 255, 255 to 0, 0 to 8, 8 to 255 and 255 to 8.
-     - Overshoot 0.6 mV at tt, 0.2 at ss_cold, 0.4 at ss_hot, 23.8 at ff_cold, 22.4 at ff_hot. VREF excursion 64.7 mV at tt, 100.5 at ss_cold, 84.8 at ss_hot, 98.4 at ff_cold, 75.9 at ff_hot, against the 60 mV target (missed). Settling bench, whole run of commit ddf3554, extracted ladder.
+     - Overshoot 0.6 mV at tt, 0.2 at ss_cold, 0.4 at ss_hot, 23.0 at ff_cold, 21.3 at ff_hot. VREF excursion 64.7 mV at tt, 100.5 at ss_cold, 84.8 at ss_hot, 98.4 at ff_cold, 75.9 at ff_hot, against the 60 mV target (missed). Settling bench, whole run of commit 9b60603, extracted ladder.
    * - 21
      - The trim accepts an incomplete sweep and the quick search never fails.
      - serious
      - trim.choose needs all 64 readings; the quick search in benches/trim.inc stops the run unless codes N and N + 1 bracket the target.
      - tests/cases/trim_missing_* and tests/test_trim.py; the quick search runs in every bench.
-     - The missing-reading cases fail as required. A part forced out of the trim range (450 units above the top tap, scratch copy of commit 7ec53ec) stopped the function bench's search and the trim bench with an error, so both rows had no value (doc/runs.md, Crossings).
+     - The missing-reading cases fail as required. A part forced out of the trim range (450 units above the top tap, scratch copy of commit 7ec53ec) stopped the function bench's search and the trim bench with an error, so both rows had no value (doc/runs.md, Crossings). Since commit 48142b5 the trim bench prints trim_accepted = 0 for a part that the rule refuses, and the row trim_accepted catches the planted trim tap fault with 0 in all 50 samples (whole run of commit 9b60603).
    * - 22
      - Tests too loose to catch single-line changes.
      - serious
@@ -189,7 +189,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - ff_cold cured, KLU, code-8 output loop.
      - whole run, doc/runs.md.
-     - The whole run of ``.ci/run`` on commit ddf3554 took 41 minutes wall and 292 CPU minutes on 8 cores, inside CI's 120 minutes but not within the 30 minutes and 200 CPU minutes asked for. Linearity takes 227 of those CPU minutes (150 runs). No operating point falls back to a failure at ff_cold, but several still converge only by gmin stepping or ngspice's transient fallback.
+     - The whole run of ``.ci/run`` on commit 9b60603 took 40 minutes wall and 283 CPU minutes on 8 cores, inside CI's 120 minutes but not within the 30 minutes and 200 CPU minutes asked for, and stays pending as run_time. Linearity takes 216 of those CPU minutes (150 runs). No operating point falls back to a failure at ff_cold, but several still converge only by gmin stepping or ngspice's transient fallback.
    * - 24
      - A ninth leg with rail-tied gates still stops ff_cold.
      - serious
@@ -201,7 +201,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - Gate edges of 13 to 27 ns at tt, low-threshold break-before-make, 5 pF MIM reservoir in ref_amp.
      - settling at every corner; ref_amp_loop.
-     - As finding 20; VREF recovery 122 ns at tt, 126 at ss_cold, 172 at ss_hot, 95 at ff_cold, 174 at ff_hot (whole run of commit ddf3554), so the 150 ns target is missed at the hot corners. ref_amp_loop margin 65.2 deg at ss_hot and 62.1 at ff_hot after the 90 uA output sink (commit 7685cea).
+     - As finding 20; VREF recovery 122 ns at tt, 126 at ss_cold, 172 at ss_hot, 73 at ff_cold, 174 at ff_hot (whole run of commit 9b60603), so the 150 ns target is missed at the hot corners. ref_amp_loop margin 65.2 deg at ss_hot and 62.1 at ff_hot after the 90 uA output sink (commit 7685cea).
    * - 26
      - Output overshoot is a large-signal fault.
      - serious

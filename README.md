@@ -28,27 +28,28 @@ The [datasheet](doc/datasheet.md) gives the ratings, the characteristics over th
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on commit ddf3554 (doc/runs.md, Third round), with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255.
+The figures below come from the whole sign-off run of `.ci/run` on commit 9b60603 (doc/runs.md, Fourth round), which ended with SIGNOFF PASS on both configurations, with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0126 LSB | ff_hot (0.0031 at tt) | met at every corner |
-| DNL, codes 8 to 255 | at most 0.5 LSB | 0.247 LSB | ff_hot, sample 17 of 150 | met at every corner |
+| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0132 LSB | ff_hot (0.0028 at tt) | met at every corner |
+| DNL, codes 8 to 255 | at most 0.5 LSB | 0.212 LSB | ff_hot, sample 17 of 150 | met at every corner |
 | Monotonic | every step rises | 1 in every sample | 150 samples | met |
-| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.181 LSB | ff_hot, sample 17 | met, stretch met |
+| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.152 LSB | ff_hot, sample 17 | met, stretch met |
 | Full-scale error at 27 C after trim | within ±0.5% | -0.343% | ss_cold, sample 4 of 50 | met at every corner |
 | Full-scale drift, -40 to 125 C | within ±2% | 0.430% | ff_hot (tt, ss_cold, ff_hot) | met |
 | Supply rejection at code 128, DC | at least 26 dB (stretch 36) | 52.1 dB | ss_hot | met, stretch met |
-| Settling 0 to 255, ±0.5 LSB | at most 400 ns | 208 ns | ss_hot (156 at tt) | met at every corner |
-| Power at code 255 | at most 2 mW | 0.848 mW | tt | met |
+| Settling 0 to 255, ±0.5 LSB | at most 400 ns | 210 ns | ss_hot (157 at tt) | met at every corner |
+| Power at code 255 | at most 2 mW | 0.866 mW | tt | met |
 | Reference loop phase margin | at least 45 deg | 57.7 deg | ff_cold (60.4 at tt) | met at every corner |
-| Output loop phase margin | at least 45 deg | 56.6 deg | ff_cold (67.9 at tt) | met at every corner |
+| Output loop phase margin | at least 45 deg | 59.6 deg | ff_cold (70.2 at tt) | met at every corner |
 | Start-up from supply ramp and power-down release | at most 50 us | 10.1 us | ss_hot | met at every corner |
-| Model full-scale agreement | within ±0.5% | +0.0076% | ff_hot | met at every corner |
+| Model full-scale agreement | within ±0.5% | +0.0075% | ff_hot | met at every corner |
+| Trim accepted (own row) | 1 in every sample | 1 in every sample | 50 samples | met |
 
 The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.141 LSB over 30 mismatch samples at tt, ss_cold and ff_hot (limit 0.5 LSB). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic.
 
-The same run prints the design targets of the architecture. The output offset at OUT is 5.6 mV sigma at tt over 30 samples (target 7 mV). OUT overshoots by at most 23.8 mV (ff_cold, target 60 mV). VREF moves by 64.7 mV at tt and up to 100.5 mV at ss_cold on a code edge (target 60 mV), and is back within 1.17 mV after 122 ns at tt and up to 174 ns at ff_hot (target 150 ns). The loop margins miss the 60 deg target at ff_cold and ff_hot. Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
+The same run prints the design targets of the architecture. The output offset at OUT is 5.6 mV sigma at tt over 30 samples (target 7 mV). OUT overshoots by at most 23.0 mV (ff_cold, target 60 mV). VREF moves by 64.7 mV at tt and up to 100.5 mV at ss_cold on a code edge (target 60 mV), and is back within 1.17 mV after 122 ns at tt and up to 174 ns at ff_hot (target 150 ns). The reference loop misses the 60 deg target at ff_cold and ff_hot, and the output loop at ff_cold by 0.4 deg. The run took 40 minutes wall and 283 CPU minutes on 8 cores, against the aim of 30 minutes. The planted faults ref_amp_without_zero_resistor, trim_tap_on_wrong_node and ref_core_stack_device_doubled were all caught. Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 
 ![Ladder core layout](doc/r2r_ladder_layout.png)
 
@@ -110,9 +111,12 @@ The bench then trims the model and the whole DAC in transistors by benches/trim.
 
 The planted fault trim_tap_on_wrong_node wires the tap of trim code 36 onto the node of code 40. On a patched copy at tt (signoff sim, not a whole signoff run) the model bench reads the transistors trimmed to code 35, vref_v of 0.6122 V instead of 0.6003 V and a gain law error of -1.94%.
 
-The fault is meant to fail the row trim_accepted. On a patched copy of commit 48142b5, `signoff sim signoff/toprung.toml trim --corner tt` (not a whole signoff run) printed trim_accepted = 0 with the reason "trim step from code 35 to 36 moves full scale by 2.481% a code, outside 0.3% to 0.7%" and no full-scale error. With two mismatch samples it refused both parts (2.462% and 2.484%), and the row read missed with 0 in both. Without the patch, the same run on commit 48142b5 printed trim_accepted = 1, trim code 36 and a full-scale error of 0.0458%. The previous whole run counted the fault as a crash, since the bench then ended in an error, and no whole run has judged it against the new row yet.
+The fault is meant to fail the row trim_accepted. On a patched copy of commit 48142b5, `signoff sim signoff/toprung.toml trim --corner tt` (not a whole signoff run) printed trim_accepted = 0 with the reason "trim step from code 35 to 36 moves full scale by 2.481% a code, outside 0.3% to 0.7%" and no full-scale error. With two mismatch samples it refused both parts (2.462% and 2.484%), and the row read missed with 0 in both. Without the patch, the same run on commit 48142b5 printed trim_accepted = 1, trim code 36 and a full-scale error of 0.0458%. In the whole run of `.ci/run` on commit 1cd8d40 the sign-off caught the fault, with trim_accepted at 0 in all 50 samples of its five corners.
 
 The planted fault ref_core_stack_device_doubled draws XMB1 of ref_core at twice its width. It moves the model bench's VCORE from 0.2236 to 0.2444 V and its VREF temperature slope from -2.5e-5 to 2.17e-4 /C at tt, and fails fs_drift with 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot (signoff sim on a patched copy of commit ddf3554).
 
 Note the model's limits. Its two poles follow the buffer's small-signal response (10.9 MHz at a Q of 0.65 at tt), not the slewing of a large step. It does not clip at the rails, so a negative offset gives an output below VSS at code 0. VREF does not move with the ladder code, because it is read with the ladder at code 255. The ladder weights and the buffer gain are those of the corner, and are used unchanged at the trim conditions.
 
+## Records through the model
+
+`make records` runs the long records that CI can't afford, through the model, and writes doc/records.md with the command and commit of every run. The bench records_draw takes one mismatch draw, runs the model bench's block runs with that draw's mismatch (the extracted ladder and the reference chain with the output buffer), fits the model, trims it by the production rule of toprung/trim.py, and prints DNL, INL, the full-scale error at 27 C and the drift from -40 to 125 C. scripts/records.py runs it over 500 draws at tt and 100 at each other corner, and the bench records_temperature over the five corners without mismatch, where the model and the transistors are both trimmed and swept from -40 to 125 C in 5 C steps. On commit abb3742 every draw was within every limit (largest DNL 0.263 LSB and INL 0.137 LSB, both at tt), and the model's full scale stayed within 0.26% of the transistors' over the whole temperature range. The first records, on commit ea7b0ad, found one draw whose output buffer could not source 100 uA beyond the rated load, which led to the larger pull-up current of out_amp (doc/design-notes.md, Output buffer).

@@ -1,5 +1,36 @@
 # Runs
 
+## Fourth round
+
+This round built the records through the model, let the trim bench report a refused part as a figure, and raised the source limit of the out_amp pull-up after the records found a mismatch draw that could not carry the model bench's probe current.
+
+### Whole runs
+
+`.ci/run` was started at 01:47 UTC on a fresh clone of commit 9b60603 with an empty HOME, on this project's 8-core machine, with nothing else running. It took 40 minutes wall and 283 minutes of CPU (280 user, 3 system) and exited with 0. The tests passed (262), `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS, and `signoff run signoff/toprung.toml` with SIGNOFF PASS: the spec group passed all 16 items in 2,039 s with the extracted ladder, and the faults group caught all three planted faults in 256 s. trim_tap_on_wrong_node now fails trim_accepted with 0 in all 50 samples, ref_core_stack_device_doubled fails fs_drift with 2.15 to 2.88%, and ref_amp_without_zero_resistor fails ref_loop_pm with 34.7 to 44.2 deg. The figures of this run are the ones quoted in README.md, doc/datasheet.md, doc/design_review.rst and signoff/pending.
+
+An earlier `.ci/run` on a fresh clone of commit 1cd8d40 (before the pull-up change), started at 00:18 UTC, also ended with SIGNOFF PASS on both configurations and exited with 0. It ran beside `make records` on 6 cores for most of its time, so its 62 minutes are not a measure of the run.
+
+The time of the spec group's runs on commit 9b60603, from their folders:
+
+| Bench | Runs | Median run (s) | Longest run (s) | CPU time of all runs (min) |
+|---|---|---|---|---|
+| linearity | 150 | 78 | 182 | 216 |
+| trim | 50 | 17 | 25 | 14 |
+| stability | 5 | 60 | 224 | 8 |
+| settling | 5 | 50 | 57 | 4 |
+| startup | 5 | 38 | 53 | 3 |
+| drift | 3 | 56 | 76 | 3 |
+| function | 5 | 34 | 34 | 3 |
+| model | 5 | 25 | 39 | 2 |
+| psrr | 5 | 15 | 21 | 1 |
+| power | 1 | 14 | 14 | 0 |
+
+The run is still outside the 30 minutes and 200 CPU minutes of review findings 23 and 27, and stays in signoff/pending as run_time.
+
+### Records
+
+`make records` ran twice, each time alone apart from the runs named here. On commit ea7b0ad it took 42 minutes on 6 cores, beside a helper's trim bench runs on at most two more. On commit abb3742 it took 57 minutes, 36 of them for the 500 draws at tt while the `.ci/run` of commit 1cd8d40 shared the cores. doc/records.md holds the second record. A draw takes about 20 s of CPU, of which 15 s are the reference chain's operating points.
+
 ## Third round
 
 This round put the extracted ladder into every whole-DAC row, raised the ref_amp output sink to 90 uA, and cut the Newton work of the linearity staircase. `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor (doc/design-notes.md, Layout), and both configurations sign off on that netlist.
