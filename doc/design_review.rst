@@ -189,7 +189,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - ff_cold cured, KLU, code-8 output loop.
      - whole run, doc/runs.md.
-     - The whole run of ``.ci/run`` on commit 9b60603 took 40 minutes wall and 283 CPU minutes on 8 cores, inside CI's 120 minutes but not within the 30 minutes and 200 CPU minutes asked for, and stays pending as run_time. Linearity takes 216 of those CPU minutes (150 runs). No operating point falls back to a failure at ff_cold, but several still converge only by gmin stepping or ngspice's transient fallback.
+     - The whole run of ``.ci/run`` on commit 9b60603 took 40 minutes wall and 283 CPU minutes on 8 cores (37 and 259 in a repeat on commit b84f462), inside CI's 120 minutes but not within the 30 minutes and 200 CPU minutes asked for, and stays pending as run_time. Linearity takes 216 of those CPU minutes (150 runs). No operating point falls back to a failure at ff_cold, but several still converge only by gmin stepping or ngspice's transient fallback.
    * - 24
      - A ninth leg with rail-tied gates still stops ff_cold.
      - serious

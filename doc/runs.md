@@ -8,6 +8,8 @@ This round built the records through the model, let the trim bench report a refu
 
 `.ci/run` was started at 01:47 UTC on a fresh clone of commit 9b60603 with an empty HOME, on this project's 8-core machine, with nothing else running. It took 40 minutes wall and 283 minutes of CPU (280 user, 3 system) and exited with 0. The tests passed (262), `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS, and `signoff run signoff/toprung.toml` with SIGNOFF PASS: the spec group passed all 16 items in 2,039 s with the extracted ladder, and the faults group caught all three planted faults in 256 s. trim_tap_on_wrong_node now fails trim_accepted with 0 in all 50 samples, ref_core_stack_device_doubled fails fs_drift with 2.15 to 2.88%, and ref_amp_without_zero_resistor fails ref_loop_pm with 34.7 to 44.2 deg. The figures of this run are the ones quoted in README.md, doc/datasheet.md, doc/design_review.rst and signoff/pending.
 
+A last `.ci/run` on a fresh clone of commit b84f462, which changes only documents against commit 9b60603, was started at 02:33 UTC with an empty HOME and nothing else running. It exited with 0 in 37 minutes wall and 259 CPU minutes (256 user, 3 system), with SIGNOFF PASS on both configurations, the spec group in 1,872 s and the faults group in 249 s, and every one of the 16 spec items read the same figure as on commit 9b60603. The 3 minutes between the two runs of the same circuit show how much the wall time of a run varies on this machine.
+
 An earlier `.ci/run` on a fresh clone of commit 1cd8d40 (before the pull-up change), started at 00:18 UTC, also ended with SIGNOFF PASS on both configurations and exited with 0. It ran beside `make records` on 6 cores for most of its time, so its 62 minutes are not a measure of the run.
 
 The time of the spec group's runs on commit 9b60603, from their folders:
