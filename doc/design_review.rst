@@ -207,7 +207,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - Floor current in the idle pull-down while slewing.
      - out_amp_step at every corner and at ff, 1.62 V, 125 C.
-     - Overshoot at most 0.11 mV at tt, ss_cold and ss_hot, 29 mV at ff_cold, 24 mV at ff_hot and 32 mV at ff, 1.62 V, 125 C, against 60 mV.
+     - Overshoot at most 0.11 mV at tt, ss_cold and ss_hot, 28 mV at ff_cold, 23 mV at ff_hot and 23 mV at ff, 1.62 V, 125 C, against 60 mV (out_amp_step, schematic of the block, commit abb3742 after the pull-up change; 29, 24 and 32 mV before).
    * - 27
      - Run time stays near 40 minutes with a 14-point trim search.
      - serious

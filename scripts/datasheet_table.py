@@ -38,7 +38,7 @@ class Row:
     mismatch: str = ""
 
 
-LINEARITY_PENDING = "pending: linearity with 30 mismatch samples a corner on the extracted ladder"
+LINEARITY_PENDING = "not run: no run with mismatch samples"
 
 ROWS = [
     Row("Error of visited codes 8 to 255", "20 codes with 1 ns edges, endpoint line through codes 8 and 255", "LSB", "function", "max", 3),
@@ -67,8 +67,7 @@ ROWS = [
     Row("Start-up after the supply ramp", "from the start of a 0 to VDD ramp of 10 us, to within 0.5 LSB at code 128", "us", "startup.ramp_us", "max", 1),
     Row("Start-up after PD release", "to within 0.5 LSB at code 128", "us", "startup.release_us", "max", 1),
     Row("Supply current in power-down", "PD high, OUT pulled to VSS into the rated load", "uA", "startup.powerdown_ua", "max", 3),
-    Row("Model full-scale agreement", "Verilog-A model against the transistors", "%", "model_fs", "range", 2,
-        "pending: the Verilog-A model is not built yet"),
+    Row("Model full-scale agreement", "Verilog-A model against the transistors", "%", "model_fs", "range", 2),
 ]
 
 

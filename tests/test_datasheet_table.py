@@ -48,13 +48,13 @@ def test_worst_magnitude_is_the_largest_in_either_order(tmp_path):
         assert cells[2:5] == ["", "157", "227"]
 
 
-def test_mismatch_rows_stay_pending_without_samples(tmp_path):
+def test_mismatch_rows_read_not_run_without_samples(tmp_path):
     logs = {("linearity", "tt", "post.log"): "dnl_max_lsb = 0.0433\ninl_max_lsb = 0.0284\n"}
     run = datasheet_table.Run(make_run(tmp_path / "a", [], logs), CORNERS)
     text = datasheet_table.table([run], "schematic", CORNERS)
-    assert line_of(text, "DNL, codes 8 to 255")[2].startswith("pending:")
+    assert line_of(text, "DNL, codes 8 to 255")[2].startswith("not run:")
     assert line_of(text, "DNL without mismatch")[3] == "0.0433"
-    assert line_of(text, "Model full-scale agreement")[2].startswith("pending:")
+    assert line_of(text, "Model full-scale agreement")[2] == "not run"
 
 
 def test_samples_fill_the_mismatch_rows(tmp_path):

@@ -47,7 +47,7 @@ The figures below come from the whole sign-off run of `.ci/run` on commit 9b6060
 | Model full-scale agreement | within ±0.5% | +0.0075% | ff_hot | met at every corner |
 | Trim accepted (own row) | 1 in every sample | 1 in every sample | 50 samples | met |
 
-The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.141 LSB over 30 mismatch samples at tt, ss_cold and ff_hot (limit 0.5 LSB). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic.
+The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.141 LSB over 30 mismatch samples at each of tt, ss_cold and ff_hot (limit 0.5 LSB), in the same `.ci/run` of commit 9b60603. `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic.
 
 The same run prints the design targets of the architecture. The output offset at OUT is 5.6 mV sigma at tt over 30 samples (target 7 mV). OUT overshoots by at most 23.0 mV (ff_cold, target 60 mV). VREF moves by 64.7 mV at tt and up to 100.5 mV at ss_cold on a code edge (target 60 mV), and is back within 1.17 mV after 122 ns at tt and up to 174 ns at ff_hot (target 150 ns). The reference loop misses the 60 deg target at ff_cold and ff_hot, and the output loop at ff_cold by 0.4 deg. The run took 40 minutes wall and 283 CPU minutes on 8 cores, and a repeat on commit b84f462 37 minutes and 259 CPU minutes with the same figures, against the aim of 30 minutes. The planted faults ref_amp_without_zero_resistor, trim_tap_on_wrong_node and ref_core_stack_device_doubled were all caught. Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

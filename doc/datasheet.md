@@ -2,7 +2,7 @@
 
 toprung is an 8-bit voltage-output DAC for SKY130, delivered as a hard macro for analog use beside digital logic. You use it to set offset-correction and threshold voltages in a sensor interface. It drives 0 to 1.195 V in steps of 4.6875 mV into a load of 10 kOhm and 10 pF, from a 1.62 to 1.98 V supply and from -40 to 125 C, after a single gain trim at 27 C. The macro contains its own resistorless sub-threshold MOS reference, so it needs no external reference, bias current or clock. A reference buffer sets VREF = 0.600 V on a res_high_po R-2R ladder, and an output buffer with a gain of 2 drives OUT. The code, the gain trim and the power-down input are static CMOS pins, and the macro holds no register.
 
-Every figure in this datasheet comes from ngspice simulation of the transistor-level circuit with junction areas and estimated wire loads. Each figure names the run that made it and whether the R-2R ladder was simulated as its schematic or as extracted from its layout. No part has been measured on silicon. Only the ladder core is drawn so far (the last figure), and the other blocks have no layout yet, so the macro has no outline or pin placement.
+Every figure in this datasheet comes from ngspice simulation of the transistor-level circuit with junction areas and estimated wire loads, except the yield over mismatch, which comes from the Verilog-A model and says so. Each figure names the run that made it and whether the R-2R ladder was simulated as its schematic or as extracted from its layout. No part has been measured on silicon. Only the ladder core is drawn so far (the last figure), and the other blocks have no layout yet, so the macro has no outline or pin placement.
 
 ## Pins
 

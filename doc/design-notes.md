@@ -82,7 +82,7 @@ The third attempt raised the Miller capacitor from 17 to 21 um square (0.58 to 0
 
 ### Source limit of the pull-up
 
-In the records through the model (commit 4ba1ddb), draw 60 at ff_cold could not carry the chain run's 100 uA probe, and OUT fell by 99 mV at the trim0 point. The probe was swept on a copy of that draw's chain deck at the trim0 settings (ngspice, 1.8 V, 27 C). OUT fell by 1 mV once the outside load reached 198 uA, with XMP7 at 224 uA. The same deck without mismatch reached 282 uA outside and 309 uA in XMP7. The shortfall of that draw splits into four factors, as the table shows.
+In the first records through the model (made on commit ea7b0ad), draw 60 at ff_cold could not carry the chain run's 100 uA probe, and OUT fell by 99 mV at the trim0 point. The probe was swept on a copy of that draw's chain deck at the trim0 settings (ngspice, 1.8 V, 27 C). OUT fell by 1 mV once the outside load reached 198 uA, with XMP7 at 224 uA. The same deck without mismatch reached 282 uA outside and 309 uA in XMP7. The shortfall of that draw splits into four factors, as the table shows.
 
 | Factor | Draw 60 | Without mismatch | Share of the limit |
 |---|---|---|---|
@@ -142,6 +142,10 @@ KLU is the matrix solver of every bench (the `options` of signoff/toprung.toml).
 
 In the first whole run the output offset at code 0 spread from -39 to +31 mV over the 30 mismatch samples at tt (linearity bench). The out_amp input offset is multiplied by 6, because the input divider of 1/3 and the gain of 6 stand where a plain gain of 2 would multiply it by 2. One sample with -39 mV clipped code 8 at 0 V, so the endpoint line was wrong and its DNL and INL read 1.77 LSB. The folding sinks of out_amp were the main contributor. At the same W/L, 80/4 in place of 20/1 brings the output offset of out_amp alone from 19 to 10.6 mV sigma (24 seeds at tt, offset at code 128). A wider pair or longer loads would bring it to 5 to 8 mV but cost 7 to 25 deg of margin and up to 1.5 us of settling at ff_cold with the first compensation, so they were not taken then. With the output loop recompensated they were taken (see Output buffer). The trim takes the offset into full scale, so code 255 is right after trim and the error lands at the bottom codes; linearity prints it as offset_mv and the error of codes 0 to 7 as low_code_error_lsb.
 
+## Records
+
+The first version of the records bench read each draw's drift against the point at 27 C of its temperature sweep, but a sweep from -40 C in 5 C steps passes 25 and 30 C and never 27 C, so every draw ended in an error (records_draw, signoff sim at tt, before commit ea7b0ad). The bench now reads code 255 at 27 C before the sweep, from the code sweep at 27 C in records_draw and from an operating point in records_temperature, and judges drift against that reading.
+
 ## Layout
 
 The drawn ladder first failed LVS on the two wire-load capacitors of the schematic, which are ideal elements. They were removed once the layout existed, since its extraction brings its own (771 fF on VREF against the 0.3 pF estimate).
@@ -161,6 +165,6 @@ The helper that runs ngspice for the trim and model benches searched only the st
 
 The first circuit fault planted for the model, trim_tap_on_wrong_node, wires the pass gate of trim code 36 onto the tap of code 40. In the whole run of commit ddf3554 the sign-off did not count it as caught. The production trim refused the part, because the step from code 35 to 36 reads 2.46% against its window of 0.3 to 0.7%. The trim bench then ended in an error and fs_error got no value, and a run with no value is a crash to the sign-off, not a failing figure. Every wrong tap gives such a step, so no tap fault can fail fs_error with a value.
 
-The trim bench now treats a refusal as a result. It prints trim_accepted = 0 and the reason, no full-scale error, and exits with 0, and the fault is meant to fail the new row trim_accepted. A first version printed trim_accepted alone on a refusal. In two mismatch samples of a patched copy at tt, signoff then called the row not measured, because a count that every sample repeats shows no mismatch acting. The bench now prints the two ends of its sweep beside the count. On a patched copy of commit 48142b5 (trim, signoff sim at tt, not a whole run) it refused the part at 2.481% without mismatch and at 2.462% and 2.484% in two samples, and the row read missed with 0 in both samples.
+The trim bench now treats a refusal as a result. It prints trim_accepted = 0 and the reason, no full-scale error, and exits with 0, and the fault is meant to fail the new row trim_accepted. A first version printed trim_accepted alone on a refusal. In two mismatch samples of a patched copy at tt, signoff then called the row not measured, because a count that every sample repeats shows no mismatch acting. The bench now prints the two ends of its sweep beside the count. On a patched copy of commit 48142b5 (trim, signoff sim at tt, not a whole run) it refused the part at 2.481% without mismatch and at 2.462% and 2.484% in two samples, and the row read missed with 0 in both samples. In the whole run of commit 9b60603 the sign-off caught the fault, with trim_accepted at 0 in all 50 samples of its five corners.
 
 A second fault, ref_core_stack_device_doubled, draws XMB1 of ref_core 120 um wide, its width per finger taken for the total. On a patched copy of commit ddf3554 VCORE reads 0.2444 V against 0.2236 V at tt (ref_core_dc), the model bench reads a VREF temperature slope of 2.17e-4 /C against -2.5e-5 /C and trims to code 17 instead of 36, and fs_drift reads 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot against its limit of 2% (drift, signoff sim). A narrower change of XMB1 (90 um) gave only 1.70% of VCORE drift, and a pair ratio of 16 took ff_hot out of the trim range.

@@ -29,6 +29,21 @@ The time of the spec group's runs on commit 9b60603, from their folders:
 
 The run is still outside the 30 minutes and 200 CPU minutes of review findings 23 and 27, and stays in signoff/pending as run_time.
 
+### Crossings after the pull-up change
+
+out_amp_loop and out_amp_step were run again at the crossings after out_amp's I0 rose to 4 x IB (commit abb3742), schematic of out_amp and out_gain, no mismatch, in the same way as under "Crossings" below: `signoff sim` at ff_hot with `--at vdd=1.62`, and ngspice on copies of the ss_cold, ss_hot, ff_cold and ff_hot decks with only the kit's resistor and capacitor corner files exchanged.
+
+| Bench | Crossing | Figures |
+|---|---|---|
+| out_amp_loop | ff, 1.62 V, 125 C | margin 61.7 deg (59.7 before), slew 25.7 V/us down |
+| out_amp_loop | ss, low R, -40 / 125 C | margin 55.1 / 67.5 deg (52.5 / 65.3 before), slew 27.3 / 27.3 V/us up |
+| out_amp_loop | ff, high R, -40 / 125 C | margin 69.4 / 69.5 deg (67.4 / 67.7 before), slew 22.8 / 18.6 V/us down |
+| out_amp_step | ff, 1.62 V, 125 C | overshoot 22.9 mV (31.8 before), settling 118 ns (125 before) |
+| out_amp_step | ss, low R, -40 / 125 C | overshoot 28.7 / 23.0 mV, settling 104 / 118 ns (109 / 123 before) |
+| out_amp_step | ff, high R, -40 / 125 C | overshoot 0.12 / 0.07 mV, settling 164 / 215 ns (165 / 214 before) |
+
+Every figure that is a row of the specification stays inside its limit, and the output loop's 60 deg target is still missed at ss with low R and -40 C (signoff/pending, margin_target_crossing).
+
 ### Records
 
 `make records` ran twice, each time alone apart from the runs named here. On commit ea7b0ad it took 42 minutes on 6 cores, beside a helper's trim bench runs on at most two more. On commit abb3742 it took 57 minutes, 36 of them for the 500 draws at tt while the `.ci/run` of commit 1cd8d40 shared the cores. doc/records.md holds the second record. A draw takes about 20 s of CPU, of which 15 s are the reference chain's operating points.
