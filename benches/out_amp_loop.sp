@@ -7,7 +7,8 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VPD PDSRC VSS DC 0 PWL(0 0 6u 0 6.001u {vdd})
 RPD PDSRC PD 1k
-IBIAS IB VSS 5u
+* The reference turns its sink off in power-down, so the bias current stops with PD.
+IBIAS IB VSS DC 5u PWL(0 5u 6u 5u 6.001u 0)
 
 * ladder stand-in: code 0 for 2 us, 255, 0, then 128
 VLAD LADSRC VSS DC 0 PWL(0 0 2u 0 2.001u 0.59766 3.5u 0.59766 3.501u 0 5u 0 5.001u 0.3)
@@ -28,25 +29,27 @@ CLOAD OUT VSS 10p
 .control
 set noaskquit
 
-* transfer at codes 0, 4, 8, 16, 128 and 255
-alter vlad dc = 0
-op
-set out0 = "$&v(out)"
-alter vlad dc = 0.0093750
-op
-set out4 = "$&v(out)"
-alter vlad dc = 0.0187500
-op
-set out8 = "$&v(out)"
-alter vlad dc = 0.0375000
-op
-set out16 = "$&v(out)"
-alter vlad dc = 0.3
-op
-set out128 = "$&v(out)"
-alter vlad dc = 0.5976563
-op
-set out255 = "$&v(out)"
+* transfer at codes 0, 4, 8, 16, 128 and 255, with the smallest cascode margin of XMC1 and XMC2
+set ladders = ( 0 0.0093750 0.0187500 0.0375000 0.3 0.5976563 )
+set outs = ( )
+set cascode = 1e3
+foreach lad $ladders
+  alter vlad dc = $lad
+  op
+  set outs = ( $outs "$&v(out)" )
+  let margin1 = @m.xamp.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin2 = @m.xamp.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = 1000 * min(margin1, margin2)
+  if margin < $cascode
+    set cascode = "$&margin"
+  end
+end
+set out0 = $outs[1]
+set out4 = $outs[2]
+set out8 = $outs[3]
+set out16 = $outs[4]
+set out128 = $outs[5]
+set out255 = $outs[6]
 set tail255 = "$&v(xamp.tail)"
 set vddop = "$&v(vdd)"
 set tailsat = "$&@m.xamp.xmt.msky130_fd_pr__pfet_01v8[vdsat]"
@@ -71,6 +74,9 @@ let mv = 1000 * (($out8 - 6 * 0.00625) - ($out128 - 6 * 0.1))
 echo "out_code8_offset_error_mv = $&mv"
 let mv = 1000 * ($out128 - 6 * 0.1)
 echo "out_offset_mid_mv = $&mv"
+let mv = 1000 * (255 * $out16 - 16 * $out255) / 239
+echo "out_intercept_mv = $&mv"
+echo "cascode_margin_mv = $cascode"
 let mv = 1000 * ($vddop - $tail255 - abs($tailsat))
 echo "tail_headroom_mv = $&mv"
 let mv = 1000 * ($vddop - $out255 - abs($pullsat))
@@ -121,7 +127,7 @@ echo "pm_deg = $pmmin"
 echo "crossover_mhz = $fcmin"
 
 * steps 0 to 255 and back, then code 128 and power-down
-tran 0.5n 7u
+tran 0.5n 9u
 
 * slew between 20 and 80 % of full scale
 meas tran vhigh avg v(out) from=3.3u to=3.5u
@@ -145,17 +151,17 @@ let setfall = (tsetfall - 3.5u) * 1e9
 echo "settle_rise_ns = $&setrise"
 echo "settle_fall_ns = $&setfall"
 
-* supply current at codes 255 and 128, and in power-down
+* supply current at codes 255 and 128, and in power-down 2.5 us after PD rises
 meas tran idd255 avg i(vdd) from=3.3u to=3.5u
 meas tran idd128 avg i(vdd) from=5.8u to=6u
-meas tran iddoff avg i(vdd) from=6.8u to=7u
-meas tran outoff find v(out) at=7u
+meas tran iddoff avg i(vdd) from=8.5u to=9u
+meas tran outoff find v(out) at=9u
 let ua = -1e6 * idd128
 echo "idd_code128_ua = $&ua"
 let ua = -1e6 * idd255
 echo "idd_code255_ua = $&ua"
-let ua = -1e6 * iddoff
-echo "idd_pd_ua = $&ua"
+let na = -1e9 * iddoff
+echo "idd_pd_na = $&na"
 let mv = 1000 * outoff
 echo "out_pd_mv = $&mv"
 

@@ -16,7 +16,9 @@ VP5 d5p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {
 VP6 d6p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
 VP7 d7p 0 pwl(0 0 2u 0 2.001u {vdd} 3.5u {vdd} 3.501u 0 6.5u 0 6.501u {vdd} 8u {vdd} 8.001u 0)
 
+.include codes_held.inc
 .include trim.inc
+.include codes_released.inc
 
 .control
 save v(out) v(xdut.vref)

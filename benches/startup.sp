@@ -29,7 +29,7 @@ wrdata startup.txt v(out)
 
 * supply current in power-down, once the release of PD at 60 us has died away
 meas tran powerdown_current avg i(vsup) from=65u to=70u
-let powerdown_ua = -1e6 * powerdown_current
-echo "powerdown_ua = $&powerdown_ua"
+let pd_current_na = -1e9 * powerdown_current
+echo "pd_current_na = $&pd_current_na"
 .endc
 .end

@@ -2,16 +2,20 @@
 .subckt out_amp VDD VSS PD IB INP INN OUT
 
 * power-down inverter
-XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* L 1 on both devices, because an off 0.15 um pfet leaks about 145 nA at ff, 1.98 V, 125 C
+XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias diode and voltage references
 * Sized at the minimum IB of 3.75 uA, 3.75e-7 A/um at L 1 keeps vdsat near 0.1 V (tables/mos.csv)
 XMB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMBN NB IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.31e-6 A/um at L 8, the sinks' reference
-XMBC VBC IB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMNC VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, puts the folding nodes 0.17 to 0.3 V up
+XMBC VBC IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ IB into XMNC
+* XMNC puts the folding nodes 0.22 V up at both ss_cold and ff_cold and 0.34 V at ff_hot, so XMC1 keeps
+* 69 mV of margin at ss_cold and the sinks 102 mV at ff_cold (IB 5 uA). A shorter XMNC moved F1 further at
+* ss than at ff, and lower folding nodes at ff_cold cost output loop margin there (sweep over W, L and IB).
+XMNC VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=16 ad=0.84 as=0.84 pd=6.38 ps=6.38
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VBP 0.2 V at ss_cold, cascode VSG plus 0.25 V
 XMNP VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of XMNB, 2.5 uA into the VBP diode
 CBIAS VBC VSS 5f $ wire estimate
@@ -44,6 +48,22 @@ XMP1 D1 VBP P1 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2
 XMP2 X VBP P2 VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2
 CX X VSS 5f $ wire estimate
 
+* Miller node clamp
+* At code 0 a negative residual offset opens the loop, and X would rise to about 1.5 V with the pull-down
+* hard on. XMPK copies half the replica current of XMN8 and meets 0.69 I0 from XMNK at CMP, so the clamp
+* holds X where XMN8 carries about 1.3 I0. That tracks X's working point at codes 1 to 8 and sits 12 to
+* 20 mV above it at every corner (out_amp_low_step), where a fixed bound cannot serve.
+* XMKL limits the clamp to 0.25 uA, a few percent of what the first stage drives into X while OUT slews
+* down. CMP follows the loop signal, so XMNK and XMKL take their gate from their own diode NCL. On NB,
+* XMNK's gate to drain capacitance moved the crossover at code 8 by 8%.
+XMBL NCL IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 $ two XMBN
+XMNL NCL NCL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=18.9 ps=37.8 $ two XMNB
+XMPK CMP R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNK CMP NCL VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=8 nf=5 ad=7.98 as=7.98 pd=57.6 ps=57.6
+XMDK CMP CMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK X CMP LIM VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKL LIM NCL VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=8 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 0.25 uA at IB 5 uA
+
 * Miller capacitor
 XCC X OUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, crossover 4.5 MHz at ss_hot and IB 3.75 uA
 
@@ -72,11 +92,14 @@ XMN9 Q X VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.6
 XMNF VDD Q X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down switches
-XMSB IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSD D1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSZ Z PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pfet clamps are 1 um long, because at 0.15 um they leak 30 to 55 nA into D1, Z and IB while running.
+XMSB IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD D1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSZ Z PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSL NCL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP CMP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ else XMNK kicks CMP to -0.37 V as NCL falls
 XMSC VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSQ Q PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSO OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

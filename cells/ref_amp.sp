@@ -2,7 +2,7 @@
 .subckt ref_amp VDD VSS PD IB INP INN OUT
 
 * power-down inverter
-XMPI pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPI pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in power-down, 0.03 nA at ff_hot against 410 nA at L 0.15, tables/leakage.csv
 XMNI pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias diode and tail
@@ -46,10 +46,12 @@ XRZ x cz VSS sky130_fd_pr__res_high_po w=1.41 l=42.3 $ 10 kOhm
 XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, loop crossover 5 to 15 MHz
 
 * power-down clamps
-XMP1 IB pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 x pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 pcd pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4 pg pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The PMOS clamps are 1 um long, because while running each one leaks into a bias or gain node.
+* A 2 um wide clamp leaks up to 410 nA at L 0.15 and 0.03 nA at L 1 at ff, 1.98 V, 125 C (tables/leakage.csv).
+XMP1 IB pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 x pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3 pcd pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4 pg pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 vbn PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

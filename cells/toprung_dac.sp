@@ -6,6 +6,7 @@
 .include ladder_driver.sp
 .include r2r_ladder.sp
 .include out_gain.sp
+.include deglitch.sp
 .include out_amp.sp
 
 .subckt toprung_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 PD OUT
@@ -25,7 +26,8 @@ XDRV7 VDD VSS D7 GR7 GG7 ladder_driver
 XDRV8 VDD VSS VSS GR8 GG8 ladder_driver
 XLADDER VSS VREF GR0 GR1 GR2 GR3 GR4 GR5 GR6 GR7 GR8 GG0 GG1 GG2 GG3 GG4 GG5 GG6 GG7 GG8 LAD r2r_ladder
 
-XGAIN LAD INP OUT FB VSS out_gain
+XGAIN LAD TAPPED OUT FB VSS out_gain
+XHOLD VDD VSS PD D0 D1 D2 D3 D4 D5 D6 D7 TAPPED INP deglitch
 XOUTAMP VDD VSS PD IBOUT INP FB OUT out_amp
 
 * wire estimates between blocks

@@ -41,7 +41,7 @@ class Row:
 LINEARITY_PENDING = "not run: no run with mismatch samples"
 
 ROWS = [
-    Row("Error of visited codes 8 to 255", "20 codes with 1 ns edges, endpoint line through codes 8 and 255", "LSB", "function", "max", 3),
+    Row("Error of visited codes 8 to 255", "26 codes with 1 ns edges, endpoint line through codes 8 and 255", "LSB", "function", "max", 3),
     Row("DNL, codes 8 to 255", "30 mismatch samples a corner", "LSB", "dnl", "max", 3, LINEARITY_PENDING, "only"),
     Row("INL, endpoint line", "30 mismatch samples a corner", "LSB", "inl", "max", 3, LINEARITY_PENDING, "only"),
     Row("Monotonic, codes 8 to 255", "30 mismatch samples a corner, 1 when every step rises", "", "monotonic", "min", 0, LINEARITY_PENDING, "only"),
@@ -59,6 +59,10 @@ ROWS = [
     Row("Settling, 0 to 255", "to within 0.5 LSB, after code 0 held 2 us", "ns", "settling", "max", 0),
     Row("Settling, 255 to 0", "to within 0.5 LSB", "ns", "settling.fall_ns", "max", 0),
     Row("Overshoot of OUT", "steps 0 to 255, 255 to 0, 0 to 8, 8 to 255 and 255 to 8", "mV", "settling.overshoot_mv", "max", 1),
+    Row("Glitch on the major carries", "63/64, 127/128 and 191/192 both ways, OUT outside the band between the two levels", "LSB", "function.glitch_peak_lsb", "max", 2),
+    Row("Glitch impulse on the major carries", "the same carries, area outside that band", "mV ns", "function.glitch_impulse_mvns", "max", 0),
+    Row("VREF dip on the major carries", "the same carries, from VREF's level before the edge", "mV", "function.glitch_vref_mv", "max", 1),
+    Row("Step out of code 0", "code 0 held 2 us, then 1, 2, 4 or 8, to within 0.5 LSB, 30 mismatch samples a corner", "ns", "linearity.low_step_worst_ns", "max", 0, mismatch="only"),
     Row("VREF excursion", "the same steps", "mV", "settling.vref_excursion_mv", "max", 0),
     Row("VREF recovery", "the same steps, to within 0.25 LSB", "ns", "settling.vref_recovery_ns", "max", 0),
     Row("Supply power", "code 255", "mW", "power", "max", 2),
@@ -66,7 +70,7 @@ ROWS = [
     Row("Phase margin, output loop", "trim codes 0, 31 and 63, ladder codes 8, 85 and 255", "deg", "out_loop_pm", "min", 1),
     Row("Start-up after the supply ramp", "from the start of a 0 to VDD ramp of 10 us, to within 0.5 LSB at code 128", "us", "startup.ramp_us", "max", 1),
     Row("Start-up after PD release", "to within 0.5 LSB at code 128", "us", "startup.release_us", "max", 1),
-    Row("Supply current in power-down", "PD high, OUT pulled to VSS into the rated load", "uA", "startup.powerdown_ua", "max", 3),
+    Row("Supply current in power-down", "PD high, OUT pulled to VSS into the rated load", "nA", "startup.pd_current_na", "max", 3),
     Row("Model full-scale agreement", "Verilog-A model against the transistors", "%", "model_fs", "range", 2),
 ]
 

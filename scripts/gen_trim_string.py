@@ -13,7 +13,9 @@ TOP = 311
 UNIT = "w=1.41 l=1"
 PASS = "w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INVERTER_N = "w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
-INVERTER_P = "w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+# The bit buffers stay powered in power-down, and each bit holds one pfet off. At L 0.5 it leaks
+# 0.013 nA at ff, 1.98 V, 125 C against 173 nA at L 0.15 (tables/leakage.csv).
+INVERTER_P = "w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 BITS = 6
 # speed-up capacitors make the string a compensated divider at the middle tap
 MIDDLE = BOTTOM + STEPS // 2

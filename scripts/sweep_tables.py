@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing tables from ngspice: gm/ID, ID/W, VGS, VTH, gds, switch resistance, inverter delay."""
+"""Sizing tables from ngspice: gm/ID, ID/W, VGS, VTH, gds, switch resistance, inverter delay, off-state leakage."""
 
 import argparse
 import csv
@@ -21,6 +21,9 @@ DEVICES = {"nfet_01v8": ("n", [0.15, 0.5, 1, 2, 4, 8]),
 WIDTH = 10.0
 VDS = 0.6
 BODY_VSB = [0.0]
+LEAKAGE_DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"]
+LEAKAGE_LENGTHS = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2]
+TABLES = ["mos", "switch", "inverter", "leakage"]
 
 INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -97,17 +100,23 @@ def switch_deck(corner):
     return "\n".join(lines) + "\n", cases
 
 
+def printed_currents(output, source, labels):
+    """Magnitudes of the currents that ngspice printed as i(SOURCELABEL) = value, by label."""
+    wanted = {f"i({source}{label})".lower(): label for label in labels}
+    currents = {}
+    for line in output.split("\n"):
+        name, _, value = line.partition("=")
+        if name.strip().lower() in wanted:
+            currents[wanted[name.strip().lower()]] = abs(float(value))
+    return currents
+
+
 def sweep_switch(work, corner):
     folder = Path(tempfile.mkdtemp(dir=work))
     text, cases = switch_deck(corner)
-    output = run_deck(folder, text)
-    rows = []
-    for device, source, label in cases:
-        for line in output.split("\n"):
-            if line.strip().lower().startswith(f"i(vd{label})"):
-                current = abs(float(line.split("=")[1]))
-                rows.append({"corner": corner[0], "device": device, "l_um": 0.15, "vsource": source, "vgate": corner[2],
-                             "ron_ohm_um": 0.01 / current * 10})
+    currents = printed_currents(run_deck(folder, text), "vd", [label for _, _, label in cases])
+    rows = [{"corner": corner[0], "device": device, "l_um": 0.15, "vsource": source, "vgate": corner[2],
+             "ron_ohm_um": 0.01 / currents[label] * 10} for device, source, label in cases if label in currents]
     if len(rows) != len(cases):
         raise RuntimeError(f"switch sweep at {corner[0]} printed {len(rows)} of {len(cases)} currents")
     return rows
@@ -142,6 +151,33 @@ def sweep_inverter(work, corner):
     return [{"corner": corner[0], "inverter": "n1/p2 x L0.15, fanout 4", "tphl_ps": found["tphl"] * 1e12, "tplh_ps": found["tplh"] * 1e12}]
 
 
+def leakage_deck(corner):
+    name, process, vdd, temp = corner
+    lines = [f"* off-state leakage at {name}", f".lib {LIBRARY} {process}", f".temp {temp}"]
+    cases = []
+    for device in LEAKAGE_DEVICES:
+        rail = "vdd" if device.startswith("p") else "0"
+        drain = "0" if device.startswith("p") else "vdd"
+        for index, length in enumerate(LEAKAGE_LENGTHS):
+            label = f"{device}_{index}"
+            lines += [f"VM{label} {drain} d{label} 0",
+                      f"XM{label} d{label} {rail} {rail} {rail} sky130_fd_pr__{device} w=1 l={length} ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+            cases.append((device, length, label))
+    lines += [f"Vdd vdd 0 {vdd}", ".control", "op"] + [f"print i(vm{label})" for _, _, label in cases] + [".endc", ".end"]
+    return "\n".join(lines) + "\n", cases
+
+
+def sweep_leakage(work, corner):
+    folder = Path(tempfile.mkdtemp(dir=work))
+    text, cases = leakage_deck(corner)
+    currents = printed_currents(run_deck(folder, text), "vm", [label for _, _, label in cases])
+    rows = [{"corner": corner[0], "device": device, "l_um": length, "vds": corner[2], "ioff_na_per_um": currents[label] * 1e9}
+            for device, length, label in cases if label in currents]
+    if len(rows) != len(cases):
+        raise RuntimeError(f"leakage sweep at {corner[0]} printed {len(rows)} of {len(cases)} currents")
+    return rows
+
+
 def write(path, rows, generator_note):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {generator_note}\n")
@@ -155,6 +191,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "tables"))
     parser.add_argument("--jobs", type=int, default=max(1, min(8, os.cpu_count() or 1)))
+    parser.add_argument("--only", nargs="+", choices=TABLES, default=TABLES, help="tables to write")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -162,17 +199,27 @@ def main():
 
     with tempfile.TemporaryDirectory() as work, ThreadPoolExecutor(arguments.jobs) as pool:
         # sweep every device, length and corner
-        jobs = {(device, length, corner[0]): pool.submit(sweep_mos, work, device, kind, length, corner)
-                for device, (kind, lengths) in DEVICES.items() for length in lengths for corner in CORNERS}
-        switches = [pool.submit(sweep_switch, work, corner) for corner in CORNERS]
-        inverters = [pool.submit(sweep_inverter, work, corner) for corner in CORNERS]
-        mos = []
-        for key, job in jobs.items():
-            print(f"sweep {' '.join(map(str, key))}", flush=True)
-            mos += job.result()
-        write(out / "mos.csv", mos, note + f"; W={WIDTH} um, |VDS|={VDS} V, VSB=0")
-        write(out / "switch.csv", [row for job in switches for row in job.result()], note + "; VDS=10 mV")
-        write(out / "inverter.csv", [row for job in inverters for row in job.result()], note)
+        if "mos" in arguments.only:
+            jobs = {(device, length, corner[0]): pool.submit(sweep_mos, work, device, kind, length, corner)
+                    for device, (kind, lengths) in DEVICES.items() for length in lengths for corner in CORNERS}
+            mos = []
+            for key, job in jobs.items():
+                print(f"sweep {' '.join(map(str, key))}", flush=True)
+                mos += job.result()
+            write(out / "mos.csv", mos, note + f"; W={WIDTH} um, |VDS|={VDS} V, VSB=0")
+
+        # switches, inverters and off devices at each corner
+        if "switch" in arguments.only:
+            switches = [pool.submit(sweep_switch, work, corner) for corner in CORNERS]
+            write(out / "switch.csv", [row for job in switches for row in job.result()], note + "; VDS=10 mV")
+        if "inverter" in arguments.only:
+            inverters = [pool.submit(sweep_inverter, work, corner) for corner in CORNERS]
+            write(out / "inverter.csv", [row for job in inverters for row in job.result()], note)
+        if "leakage" in arguments.only:
+            print("sweep off-state leakage", flush=True)
+            leakage = [pool.submit(sweep_leakage, work, corner) for corner in CORNERS]
+            write(out / "leakage.csv", [row for job in leakage for row in job.result()],
+                  note + "; W=1 um, VGS=0, |VDS|=corner supply, VSB=0")
     print(f"tables written to {out}")
 
 

@@ -234,3 +234,35 @@ def test_fit_recovers_the_parameters_of_a_known_part():
         assert parameters[name] == pytest.approx(value, rel=1e-6, abs=1e-15), name
     assert residual == pytest.approx(0, abs=1e-12)
     assert law_error == pytest.approx(0, abs=1e-9)
+
+
+def test_the_model_is_read_at_the_transistors_trim_code(monkeypatch, tmp_path, capsys):
+    # a model that reads 2% high at every trim code, while its own search would trim the error away
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model_bench, "string_units", lambda: (553, 63))
+    monkeypatch.setattr(model_bench, "ladder_run", lambda folder, supply: {"code255": 0.598, f"bit{model_bench.LOW_BIT}": 0.0187})
+    monkeypatch.setattr(model_bench, "chain_run", lambda *arguments: ({"base_vref": 0.6}, (11e6, 0.6, 3.0)))
+    monkeypatch.setattr(model_bench, "fit", lambda *arguments: ({"vcore": 0.2148}, 0.0, 0.0))
+    monkeypatch.setattr(model_bench.trim_bench, "write_top_level", lambda folder: None)
+    monkeypatch.setattr(model_bench, "model_device", lambda parameters: ["NDUT model"])
+    transistors = {code: 1.0 * 1.005 ** code for code in range(64)}
+    read = []
+
+    def trimmed_run(folder, name, device):
+        if name == "transistors":
+            return 36, {"out": transistors[36]}
+        return 32, {"out": 1.02 * transistors[32]}
+
+    def read_at_code(folder, name, device, code, supply):
+        read.append((name, code, supply))
+        return {"out": 1.02 * transistors[code]}
+
+    monkeypatch.setattr(model_bench, "trimmed_run", trimmed_run)
+    monkeypatch.setattr(model_bench, "read_at_code", read_at_code)
+    assert model_bench.main() == 0
+    printed = {line.split(" = ")[0]: line.split(" = ")[1] for line in capsys.readouterr().out.splitlines() if " = " in line}
+    assert read == [("model", 36, 1.8)]
+    assert float(printed["fs_agreement_pct"]) == pytest.approx(2.0, rel=1e-6)
+    assert printed["trim_code_transistors"] == "36" and printed["trim_code_model"] == "32"

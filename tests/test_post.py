@@ -7,6 +7,22 @@ from toprung import measure, post, sequence, trim
 LSB = 1.2 / 256
 
 
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def state_row(code, vref=0.6, out=None, gates=None, supply=1.8):
+    """One recorded operating point: every GR gate high and GG gate low except the termination leg's."""
+    out = 2 * vref * code / 256 if out is None else out
+    gates = gates or [value for leg in range(9) for value in ((supply, 0.0) if leg < 8 else (0.0, supply))]
+    return [0.0, code, vref, out, *gates]
+
+
+def write_state(folder, rows):
+    (folder / "state.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
 def ideal(code, offset=0.0):
     return offset + LSB * code
 
@@ -39,7 +55,7 @@ def waveform(steps, value):
     rows = []
     for index, code in enumerate(steps.codes):
         start = index * steps.dwell_s
-        for fraction in (0.1, 0.5, 0.97, 0.99):
+        for fraction in (0.1, 0.5, 0.97, 0.99, 0.999):
             rows.append([start + fraction * steps.dwell_s, value(code)])
     return rows
 
@@ -86,7 +102,7 @@ def test_startup_fails_when_the_reference_never_starts(tmp_path, monkeypatch):
 
 def test_missing_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for command in (["linearity"], ["function"], ["stability"], ["settling", "--edges", "1e-6,2e-6", "--stop", "3e-6"]):
+    for command in (["linearity"], ["function"], ["stability"], ["settling", "--edges", "1e-6,2e-6", "--stop", "3e-6", "--codes", "0,255,0"]):
         assert post.main(command) == 1
 
 
@@ -99,6 +115,8 @@ def two_pole(frequency, gain, first, second):
 
 
 def write_loop(folder, name, gain, first, second, output=300.0, load=5000.0):
+    if not (folder / "state.txt").exists():
+        write_state(folder, [state_row(code) for code in (0, 85, 255)])
     """Both injections into a driver -A V(load side) behind an output resistance, into a load resistor."""
     voltage_rows, current_rows = [], []
     for frequency in frequencies():
@@ -161,7 +179,7 @@ def settling_printed(capsys):
 def test_settling_from_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_settling(tmp_path, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
-    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6", "--codes", "0,255,0,255"]) == 0
     printed = settling_printed(capsys)
     assert printed["rise_ns"] == pytest.approx(40 * 6.232, rel=0.02)
     assert printed["fall_ns"] == pytest.approx(20 * 6.232, rel=0.02)
@@ -174,7 +192,7 @@ def test_settling_from_files(tmp_path, monkeypatch, capsys):
 def test_settling_takes_the_worst_edge_in_either_order(tmp_path, monkeypatch, capsys, first, later):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_settling(tmp_path, [(first, 0.03), (0.0, 0.01), (later, 0.07)])
-    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6", "--codes", "0,255,0,255"]) == 0
     printed = settling_printed(capsys)
     expected = max(measure.overshoot(*sine_peak(peak)) for peak in (first, later))
     assert printed["overshoot_mv"] == pytest.approx(1e3 * expected, rel=0.02)
@@ -192,8 +210,8 @@ def test_settling_refuses_bad_edges(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_settling(tmp_path, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
     for edges in ("2e-6", "3.5e-6,2e-6", "2e-6,x", ""):
-        assert post.main(["settling", "--edges", edges, "--stop", "6.5e-6"]) == 1
-    assert post.main(["settling", "--edges", "2e-6,3.5e-6", "--stop", "3e-6"]) == 1
+        assert post.main(["settling", "--edges", edges, "--stop", "6.5e-6", "--codes", "0,255,0,255"]) == 1
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6", "--stop", "3e-6", "--codes", "0,255,0"]) == 1
 
 
 # Each dwell starts far from its code and then drifts through it, so a reading taken at any moment but
@@ -201,29 +219,39 @@ def test_settling_refuses_bad_edges(tmp_path, monkeypatch):
 DRIFT = 0.1 * LSB / 1e-9
 
 
-def drifting(codes, dwell, value):
-    rows = []
-    for index, code in enumerate(codes):
-        start, moment = index * dwell, (index + 1) * dwell - 10e-9
-        rows.append([start + 0.05 * dwell, value(code) + 0.3])
+def drifting(codes, dwell, value, lead=()):
+    return drifting_steps([(code, length) for code, length in (*lead, *((code, dwell) for code in codes))], value)
+
+
+def drifting_steps(steps, value):
+    """Rows that start far from each code and drift through it 10 ns before the next change."""
+    rows, start = [], 0.0
+    for code, length in steps:
+        moment = start + length - 10e-9
+        rows.append([start + 0.05 * length, value(code) + 0.3])
         for before in (40e-9, 27e-9, 12e-9, 7e-9):
-            time = start + dwell - before
+            time = start + length - before
             rows.append([time, value(code) + DRIFT * (time - moment)])
+        start += length
     return rows
+
+
+def sequence_rows(steps, value):
+    return drifting_steps([(code, dwell) for code, _, dwell in steps.schedule()], value)
 
 
 def bent(code):
     return ideal(code) + 0.2 * LSB * math.sin(code)
 
 
-FUNCTION_CODES = (0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100)
+FUNCTION_CODES = (0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100, 63, 64, 192, 191, 128, 127)
 
 
 @pytest.mark.parametrize("steps, codes, dwell", [(sequence.LINEARITY, sequence.gray(256), 0.5e-6), (sequence.TRIM, range(64), 0.5e-6),
                                                  (sequence.FUNCTION, FUNCTION_CODES, 1e-6)], ids=["linearity", "trim", "function"])
 def test_staircase_reads_10_ns_before_each_change(steps, codes, dwell):
-    readings = post.staircase(drifting(codes, dwell, bent), steps)
-    assert list(readings) == list(codes)
+    readings = post.staircase(sequence_rows(steps, bent), steps)
+    assert list(readings) == list(dict.fromkeys(codes))
     for code in codes:
         assert readings[code] == pytest.approx(bent(code), abs=0.01 * LSB)
 
@@ -233,11 +261,16 @@ def test_sequences_keep_their_timing():
         [(0, 480.0, 500.0), (1, 980.0, 1000.0)]
     assert sequence.TRIM.pwl(5, high="1.8") == "0 0 1.6e-05 0 1.6002e-05 1.8"
     assert sequence.FUNCTION.pwl(7, high="1") == ("0 0 2e-06 0 2.001e-06 1 3e-06 1 3.001e-06 0 4e-06 0 4.001e-06 1 5e-06 1 5.001e-06 0 "
-                                                  "9e-06 0 9.001e-06 1 1.3e-05 1 1.3001e-05 0 1.5e-05 0 1.5001e-05 1 1.8e-05 1 1.8001e-05 0")
-    assert sequence.LINEARITY.stop_s == pytest.approx(128e-6)
+                                                  "9e-06 0 9.001e-06 1 1.3e-05 1 1.3001e-05 0 1.5e-05 0 1.5001e-05 1 1.8e-05 1 1.8001e-05 0 "
+                                                  "2.2e-05 0 2.2001e-05 1 2.5e-05 1 2.5001e-05 0")
+    assert sequence.LINEARITY.stop_s == pytest.approx(156e-6)
+    assert sequence.LINEARITY.reading_windows()[0][1:] == pytest.approx((12.98e-6, 13e-6))
+    assert sequence.LINEARITY.reading_windows()[1][1:] == pytest.approx((13.48e-6, 13.5e-6))
+    # a step of bit 3 or higher dwells 1 us: 31 in the Gray staircase and the step from code 8 into it
+    assert sum(1 for _, _, dwell in sequence.LINEARITY.schedule()[len(sequence.LINEARITY.lead):] if dwell == 1e-6) == 32
     assert sequence.TRIM.stop_s == pytest.approx(32e-6)
-    assert sequence.FUNCTION.stop_s == pytest.approx(20e-6)
-    assert sequence.LINEARITY.options == sequence.TRIM.options == (("method", "gear"), ("trtol", 30))
+    assert sequence.FUNCTION.stop_s == pytest.approx(26e-6)
+    assert sequence.LINEARITY.options == sequence.TRIM.options == (("method", "gear"), ("trtol", 30), ("abstol", 1e-10))
     assert sequence.FUNCTION.options == ()
     assert [(steps.edge_s, steps.step_s) for steps in (sequence.FUNCTION, sequence.LINEARITY, sequence.TRIM)] == \
         [(1e-9, 10e-9), (10e-9, 100e-9), (2e-9, 100e-9)]
@@ -260,6 +293,11 @@ def write_staircase(path, rows):
     path.write_text("\n".join(f"{time:.12e} {value:.12e}" for time, value in rows) + "\n")
 
 
+def write_function(path, rows, vref=lambda time: 0.6):
+    """OUT and VREF in the function bench's columns."""
+    path.write_text("\n".join(f"{time:.12e} {value:.12e} {time:.12e} {vref(time):.12e}" for time, value in rows) + "\n")
+
+
 def printed_figures(capsys):
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
 
@@ -270,7 +308,7 @@ def test_linearity_from_a_staircase(tmp_path, monkeypatch, capsys):
     def value(code):
         return ideal(code, 0.005) + (0.3 * LSB if code == 77 else 0.0)
 
-    write_staircase(tmp_path / "linearity.txt", drifting(sequence.LINEARITY.codes, 0.5e-6, value))
+    write_staircase(tmp_path / "linearity.txt", sequence_rows(sequence.LINEARITY, value))
     assert post.main(["linearity"]) == 0
     printed = printed_figures(capsys)
     assert printed["dnl_max_lsb"] == pytest.approx(0.3, abs=0.01)
@@ -285,7 +323,7 @@ def test_function_from_a_staircase(tmp_path, monkeypatch, capsys):
     def value(code):
         return ideal(code, 0.003) + (-0.6 * LSB if code == 170 else 0.0)
 
-    write_staircase(tmp_path / "function.txt", drifting(FUNCTION_CODES, 1e-6, value))
+    write_function(tmp_path / "function.txt", drifting(FUNCTION_CODES, 1e-6, value))
     assert post.main(["function"]) == 0
     printed = printed_figures(capsys)
     assert printed["max_error_lsb"] == pytest.approx(0.6, abs=0.01)
@@ -332,7 +370,7 @@ def test_stability_takes_the_worst_file_in_either_order(tmp_path, monkeypatch, c
 def test_settling_takes_the_worst_vref_edge_in_either_order(tmp_path, monkeypatch, capsys, dips):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_settling(tmp_path, [(0.0, dip) for dip in dips])
-    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6", "--codes", "0,255,0,255"]) == 0
     printed = settling_printed(capsys)
     assert printed["vref_excursion_mv"] == pytest.approx(70, rel=0.01)
     assert printed["vref_recovery_ns"] == pytest.approx(10 * math.log(0.07 / (1.2 / 1024)), rel=0.03)
@@ -340,9 +378,9 @@ def test_settling_takes_the_worst_vref_edge_in_either_order(tmp_path, monkeypatc
 
 def write_inputs(folder):
     """Valid files for every post command, with the arguments that read them."""
-    write_staircase(folder / "linearity.txt", drifting(sequence.LINEARITY.codes, 0.5e-6, ideal))
+    write_staircase(folder / "linearity.txt", sequence_rows(sequence.LINEARITY, ideal))
     write_staircase(folder / "ladder.txt", [(code, ideal(code)) for code in range(256)])
-    write_staircase(folder / "function.txt", drifting(FUNCTION_CODES, 1e-6, ideal))
+    write_function(folder / "function.txt", drifting(FUNCTION_CODES, 1e-6, ideal))
     write_settling(folder, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
     write_startup(folder, 0.6, 12e-6)
     for name in post.STABILITY_LOOPS:
@@ -350,12 +388,13 @@ def write_inputs(folder):
     return {"linearity": (["linearity"], ["linearity.txt"]),
             "ladder": (["ladder"], ["ladder.txt"]),
             "function": (["function"], ["function.txt"]),
-            "settling": (["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"], ["settling.txt"]),
+            "settling": (["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6", "--codes", "0,255,0,255"], ["settling.txt"]),
             "startup": (["startup", "--down", "60e-6", "--release", "70.001e-6"], ["startup.txt", "startup_final.txt"]),
-            "stability": (["stability"], ["loop_ref_t0_c0_v.txt", "loop_ref_t0_c0_i.txt"])}
+            "stability": (["stability"], ["loop_ref_t0_c0_v.txt", "loop_ref_t0_c0_i.txt"]),
+            "state": (["state"], ["state.txt"])}
 
 
-COMMANDS = ("linearity", "ladder", "function", "settling", "startup", "stability")
+COMMANDS = ("linearity", "ladder", "function", "settling", "startup", "stability", "state")
 
 
 def garble(path, how):
@@ -384,7 +423,8 @@ def test_valid_inputs_pass(tmp_path, monkeypatch, capsys, command):
 
 def garbled_cases():
     files = {"linearity": ["linearity.txt"], "ladder": ["ladder.txt"], "function": ["function.txt"], "settling": ["settling.txt"],
-             "startup": ["startup.txt", "startup_final.txt"], "stability": ["loop_ref_t0_c0_v.txt", "loop_ref_t0_c0_i.txt"]}
+             "startup": ["startup.txt", "startup_final.txt"], "stability": ["loop_ref_t0_c0_v.txt", "loop_ref_t0_c0_i.txt", "state.txt"],
+             "state": ["state.txt"]}
     for command in COMMANDS:
         for name in files[command]:
             for how in ("word", "nan", "short", "empty", "missing"):
@@ -440,7 +480,7 @@ def test_settling_bands_are_half_and_quarter_lsb(tmp_path, monkeypatch, capsys):
 
     write_levels(tmp_path, lambda time: steps(time) + (tail(time, 2e-6, 0.5) if time < 3.5e-6 else 0.0),
                  lambda time: 0.6 + tail(time, 5e-6, 0.25))
-    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6", "--codes", "0,255,0,255"]) == 0
     printed = settling_printed(capsys)
     assert printed["rise_ns"] == pytest.approx(149.5, abs=0.6)
     assert printed["fall_ns"] == pytest.approx(0, abs=1e-6)
@@ -456,7 +496,7 @@ def test_settling_final_level_is_the_last_20_ns(tmp_path, monkeypatch, capsys):
         return 0.6 - dip + (0.001 if 6.465e-6 <= time < 6.475e-6 else 0.0)
 
     write_levels(tmp_path, steps, vref)
-    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6"]) == 0
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6", "--codes", "0,255,0,255"]) == 0
     printed = settling_printed(capsys)
     assert printed["vref_excursion_mv"] == pytest.approx(70, abs=0.05)
     assert printed["vref_recovery_ns"] == pytest.approx(10 * math.log(0.07 / (LSB / 4)), abs=0.5)
@@ -513,3 +553,224 @@ def test_stability_needs_both_injections_at_the_same_points(tmp_path, monkeypatc
     current.write_text("\n".join(current.read_text().splitlines()[:-1]) + "\n")
     assert post.main(["stability", "--loops", "ref_t0_c0"]) == 1
     assert "different frequency points" in capsys.readouterr().err
+
+
+# settling must see OUT reach each code's level in the right direction
+
+SETTLING = ["settling", "--edges", "2e-6,3.5e-6,5e-6", "--stop", "6.5e-6", "--codes", "0,255,0,255"]
+
+
+def ripple(time):
+    return 10e-6 * math.sin(2 * math.pi * time / 7e-9)
+
+
+@pytest.mark.parametrize("out", [ripple, lambda time: 1.195 - steps(time) + ripple(time), lambda time: 0.5 * steps(time)],
+                         ids=["stuck", "inverted", "half"])
+def test_settling_fails_an_output_that_misses_its_codes(tmp_path, monkeypatch, capsys, out):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_levels(tmp_path, out, lambda time: 0.6)
+    assert post.main(SETTLING) == 1
+    assert "error: OUT" in capsys.readouterr().err
+
+
+def test_settling_fails_a_step_the_wrong_way(tmp_path, monkeypatch, capsys):
+    # codes 0, 8, 0, 8: the second edge rises by 20 mV where the code falls
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_levels(tmp_path, lambda time: 0.0 if time < 2e-6 else 0.0375 if time < 3.5e-6 else 0.0575, lambda time: 0.6)
+    assert post.main(["settling", "--edges", "2e-6,3.5e-6", "--stop", "6.5e-6", "--codes", "0,8,0"]) == 1
+    assert "moves from" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("codes", ["0,255,0", "0,255,0,255,0", "0,255,255,255", "0,255,0,256", "0,x,0,255", ""])
+def test_settling_needs_a_code_for_every_edge(tmp_path, monkeypatch, codes):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_levels(tmp_path, steps, lambda time: 0.6)
+    assert post.main(SETTLING[:-1] + [codes]) == 1
+
+
+def test_settling_final_level_ignores_a_shift_40_ns_before_the_next_edge(tmp_path, monkeypatch, capsys):
+    # VREF sits 5 mV low from 180 to 40 ns before the stop: a 20 ns final level ignores it, a 200 ns one would not
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_levels(tmp_path, steps, lambda time: 0.6 - (0.005 if 6.32e-6 <= time < 6.46e-6 else 0.0))
+    assert post.main(SETTLING) == 0
+    printed = settling_printed(capsys)
+    assert printed["vref_excursion_mv"] == pytest.approx(5.0, abs=0.01)
+    assert printed["vref_recovery_ns"] == pytest.approx(1460, abs=1.5)
+
+
+def test_settling_vref_excursion_is_taken_from_the_settled_level(tmp_path, monkeypatch, capsys):
+    # VREF settles 5 mV below its level before the last edge, after a 30 mV dip from the new level
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def vref(time):
+        return 0.6 if time < 5e-6 else 0.595 - 0.03 * math.exp(-(time - 5e-6) / 10e-9)
+
+    write_levels(tmp_path, steps, vref)
+    assert post.main(SETTLING) == 0
+    assert settling_printed(capsys)["vref_excursion_mv"] == pytest.approx(30, abs=0.05)
+
+
+# glitch figures on the carries of the function run
+
+
+def carry_rows(bumps, dips):
+    """The function sequence's levels with a bump on OUT after chosen carries, and a dip on VREF after others."""
+    rows = []
+    for previous, code, start, end in [(None, sequence.FUNCTION.codes[0], 0.0, 1e-6)] + \
+            [(a, b, s, e) for (a, _, _), (b, s, d) in zip(sequence.FUNCTION.schedule(), sequence.FUNCTION.schedule()[1:]) for e in [s + d]]:
+        for step in range(0, 1000, 2):
+            since = step * 1e-9
+            time = start + since
+            out = ideal(code) + (bumps.get((previous, code), 0.0) if 20e-9 <= since < 30e-9 else 0.0)
+            ref = 0.6 - (dips.get((previous, code), 0.0) if 10e-9 <= since < 40e-9 else 0.0)
+            rows.append((time, out, ref))
+    return rows
+
+
+def write_carries(folder, bumps, dips):
+    rows = carry_rows(bumps, dips)
+    (folder / "function.txt").write_text("\n".join(f"{t:.12e} {out:.12e} {t:.12e} {ref:.12e}" for t, out, ref in rows) + "\n")
+
+
+@pytest.mark.parametrize("first, later", [(0.02, 0.005), (0.005, 0.02)])
+def test_glitch_takes_the_worst_carry_in_either_order(tmp_path, monkeypatch, capsys, first, later):
+    # a bump of 20 mV for 10 ns above the higher level is 4.27 LSB and 200 mV ns
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_carries(tmp_path, {(127, 128): first, (63, 64): later}, {(128, 127): 0.045, (191, 192): 0.012})
+    assert post.main(["function"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["glitch_peak_lsb"] == pytest.approx(0.02 / LSB, rel=1e-3)
+    assert printed["glitch_impulse_mvns"] == pytest.approx(200, rel=0.03)
+    assert printed["glitch_vref_mv"] == pytest.approx(45, rel=1e-3)
+    assert printed["glitch_127_128_peak_lsb"] == pytest.approx(first / LSB, rel=1e-3)
+    assert printed["glitch_63_64_peak_lsb"] == pytest.approx(later / LSB, rel=1e-3)
+    assert printed["glitch_128_127_vref_mv"] == pytest.approx(45, rel=1e-3)
+    assert printed["glitch_64_63_peak_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_glitch_ignores_a_bump_that_stays_between_the_levels(tmp_path, monkeypatch, capsys):
+    # on 191 to 192 a 3 mV bump stays inside the 4.7 mV band between the two levels
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_carries(tmp_path, {(191, 192): -0.003}, {})
+    assert post.main(["function"]) == 0
+    assert printed_figures(capsys)["glitch_191_192_peak_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_glitch_below_the_lower_level_counts(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_carries(tmp_path, {(192, 191): -0.05}, {})
+    assert post.main(["function"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["glitch_192_191_peak_lsb"] == pytest.approx(0.05 / LSB, rel=1e-3)
+    assert printed["glitch_peak_lsb"] == pytest.approx(0.05 / LSB, rel=1e-3)
+
+
+def test_glitch_needs_every_carry_both_ways():
+    short = sequence.Sequence(codes=(0, 127, 128, 63, 64), dwell_s=1e-6, edge_s=1e-9, read_s=20e-9, step_s=10e-9)
+    rows = [[index * 1e-9, 0.0, index * 1e-9, 0.6] for index in range(5000)]
+    with pytest.raises(measure.MeasureError, match="carries"):
+        post.glitches(rows, short, sequence.CARRIES)
+
+
+# steps out of code 0 in the linearity run
+
+
+def low_step_rows(tau, settled_level=ideal):
+    """The linearity lead with each step out of code 0 settling exponentially with tau, then the staircase."""
+    rows = []
+    for code, start, dwell in sequence.LINEARITY.schedule():
+        previous = rows[-1][1] if rows else 0.0
+        for step in range(0, int(round(dwell / 2e-9))):
+            since = step * 2e-9
+            if start < sequence.LINEARITY.lead_s and code:
+                value = settled_level(code) + (previous - settled_level(code)) * math.exp(-since / tau[code])
+            else:
+                value = settled_level(code)
+            rows.append([start + since, value])
+    return rows
+
+
+def test_low_steps_time_each_step_to_half_an_lsb(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tau = {1: 40e-9, 2: 60e-9, 4: 30e-9, 8: 20e-9}
+    write_staircase(tmp_path / "linearity.txt", low_step_rows(tau))
+    assert post.main(["linearity"]) == 0
+    printed = printed_figures(capsys)
+    for code, constant in tau.items():
+        # from the code's level to half an LSB takes tau ln(2 code)
+        assert printed[f"low_step_{code}_ns"] == pytest.approx(1e9 * constant * math.log(2 * code), abs=2.5)
+    assert printed["low_step_worst_ns"] == pytest.approx(1e9 * 60e-9 * math.log(4), abs=2.5)
+
+
+def test_a_low_step_that_never_settles_reads_its_whole_dwell(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_staircase(tmp_path / "linearity.txt", low_step_rows({1: 2e-6, 2: 20e-9, 4: 20e-9, 8: 20e-9}))
+    assert post.main(["linearity"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["low_step_1_ns"] == pytest.approx(1000, abs=1e-6)
+    assert printed["low_step_worst_ns"] == pytest.approx(1000, abs=1e-6)
+
+
+# operating points recorded by the AC and DC benches
+
+
+def test_state_reports_a_working_operating_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_state(tmp_path, [state_row(128, vref=0.601, out=0.6042), state_row(255, vref=0.598, out=1.19)])
+    assert post.main(["state"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["state_points"] == 2
+    assert printed["state_gate_mv"] == pytest.approx(0, abs=1e-6)
+    assert printed["state_vref_low_v"] == pytest.approx(0.598)
+    assert printed["state_vref_high_v"] == pytest.approx(0.601)
+    assert printed["state_out_mv"] == pytest.approx(1e3 * abs(0.6042 - 2 * 0.601 * 128 / 256), abs=1e-6)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_state_fails_a_latch_at_mid_supply_in_either_row(tmp_path, monkeypatch, capsys, first):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stuck = [1.8, 0.0] * 4 + [0.9, 0.0] + [1.8, 0.0] * 3 + [0.0, 1.8]
+    rows = [state_row(128, gates=stuck), state_row(255)]
+    write_state(tmp_path, rows if first else rows[::-1])
+    assert post.main(["state"]) == 1
+    assert "900 mV from its rail" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vref, out", [(0.0, 0.0), (0.25, 0.125), (0.95, 0.95), (0.6, 0.0), (0.6, 0.7)],
+                         ids=["dead reference", "reference low", "reference high", "output low", "output high"])
+def test_state_fails_a_dead_reference_or_a_wrong_output(tmp_path, monkeypatch, vref, out):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_state(tmp_path, [state_row(128, vref=vref, out=out)])
+    assert post.main(["state"]) == 1
+
+
+def test_state_accepts_a_reference_off_its_trim_as_working(tmp_path, monkeypatch):
+    # trim code 63 with a reference 9% high reads 0.755 V, a working state whose drift must still be judged
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_state(tmp_path, [state_row(255, vref=0.755)])
+    assert post.main(["state"]) == 0
+
+
+def test_state_judges_gates_against_the_corner_supply(tmp_path, monkeypatch):
+    # at 1.62 V a gate at 1.8 V would sit 180 mV off the rail
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    write_state(tmp_path, [state_row(128)])
+    assert post.main(["state"]) == 1
+    write_state(tmp_path, [state_row(128, supply=1.62)])
+    assert post.main(["state"]) == 0
+
+
+def test_state_needs_the_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD")
+    write_state(tmp_path, [state_row(128)])
+    assert post.main(["state"]) == 1
+
+
+def test_stability_judges_the_recorded_states(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_state(tmp_path, [state_row(85, vref=0.0, out=0.0)])
+    for name in post.STABILITY_LOOPS:
+        write_loop(tmp_path, name, 1e4, 100, 2e6)
+    assert post.main(["stability"]) == 1

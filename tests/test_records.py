@@ -86,3 +86,8 @@ def test_a_draw_without_its_log_counts_as_failed(tmp_path):
 def test_spread_orders_the_values():
     values = load_records().spread([3.0, 1.0, 2.0, 10.0])
     assert (values["min"], values["median"], values["max"]) == (1.0, 2.5, 10.0)
+
+
+def test_fs_error_counts_the_output_at_code_255_as_255_of_256_codes():
+    assert records_bench.fs_error_pct(1.2 * 255 / 256) == pytest.approx(0, abs=1e-12)
+    assert records_bench.fs_error_pct(1.2) == pytest.approx(100 / 255, rel=1e-9)

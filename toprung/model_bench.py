@@ -285,7 +285,8 @@ def chain_run(folder, conditions, high_source, low_source, corner_temp, corner_s
                "* output buffer fed through the ladder's output resistance, into the rated load",
                f"VLAD ladsrc 0 {high_source:.9g}",
                f"RLAD ladsrc lad {STAND_IN_OHM:g}",
-               "XGAIN lad inp out fb 0 out_gain",
+               "XGAIN lad tapped out fb 0 out_gain",
+               "XHOLD vdd 0 pd 0 0 0 0 0 0 0 0 tapped inp deglitch",
                "XOUTAMP vdd 0 pd ibout inp fb out out_amp",
                "CLAD lad 0 50f",
                "COUT out 0 100f",
@@ -322,6 +323,19 @@ def trimmed_run(folder, name, device, more=(), names=("out",)):
     control = ["alter vcode dc = 255", "destroy all", "op", *show(f"{name}_out", "v(out)"), *more]
     text = simulate(folder, name, "\n".join(netlist), "\n".join(control), TITLE)
     return trim_code(text), readings(text, name, list(names))
+
+
+def read_at_code(folder, name, device, code, supply):
+    """Code 255 at the corner with the trim pins set to a given code, without a trim search."""
+    benches = ROOT / "benches"
+    netlist = [*includes(), *device,
+               f".include {benches / 'dut.inc'}",
+               f".include {benches / 'code_dc.inc'}",
+               "VRAMP vramp 0 0",
+               "VPD pds 0 0"]
+    control = ["alter vcode dc = 255", *levels("vt", code, 6, supply), "op", *show(f"{name}_out", "v(out)")]
+    text = simulate(folder, name, "\n".join(netlist), "\n".join(control), TITLE)
+    return readings(text, name, ["out"])
 
 
 def model_device(parameters):
@@ -389,12 +403,16 @@ def main():
     parameters, residual, law_error = fit(ladder, chain, poles, corner_name, corner_temp, corner_supply, units, steps)
     print(f"VREF {chain['base_vref']:.6f} V at trim code {NOMINAL_TRIM}, 27 C and 1.8 V", flush=True)
 
-    # trim both by the benches' search, then read code 255 at the corner
+    # Trim the transistors by the benches' search, then read both at code 255 at the corner with the
+    # transistors' trim code. A model trimmed by its own search trims its own gain error away.
     trim_bench.write_top_level(folder)
     transistors = [".include toprung_dac.sp", "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac"]
     code_transistors, transistors_read = trimmed_run(folder, "transistors", transistors)
-    code_model, model_read = trimmed_run(folder, "model", model_device(parameters))
+    model_read = read_at_code(folder, "model", model_device(parameters), code_transistors, corner_supply)
     out_transistors, out_model = transistors_read["out"], model_read["out"]
+
+    # the model's own search, for comparison only
+    code_model, _ = trimmed_run(folder, "model_trimmed", model_device(parameters))
 
     print(f"fs_agreement_pct = {agreement_pct(out_model, out_transistors):.5g}")
     print(f"fs_model_v = {trim.full_scale(out_model):.7g}")

@@ -44,8 +44,37 @@ def staircase(rows, steps):
 
 
 def linearity_figures(arguments):
-    readings = staircase(measure.read_table(folder() / arguments.file, 2), sequence.LINEARITY)
+    rows = measure.read_table(folder() / arguments.file, 2)
+    readings = staircase(rows, sequence.LINEARITY)
     emit(linearity.figures(linearity.analyse([readings[code] for code in range(linearity.CODES)])))
+    emit(low_steps(rows, sequence.LINEARITY, readings))
+
+
+def low_steps(rows, steps, readings):
+    """Settling of each step out of code 0 in the lead, to half an LSB of the code's own staircase reading, in ns.
+
+    A step that has not settled by the end of its dwell reads its whole dwell, which is a lower bound.
+    """
+    times = [row[0] for row in rows]
+    results = {}
+    for previous, code, start, end in steps.lead_steps():
+        if previous != 0 or code == 0:
+            continue
+        pairs = [(time, row[1]) for time, row in zip(times, rows) if start <= time < end]
+        if len(pairs) < 2:
+            raise measure.MeasureError(f"no samples in the step from code 0 to {code} at {start:g} s")
+        final = readings[code]
+        if abs(pairs[-1][1] - final) > LSB_V / 2:
+            print(f"the step from code 0 to {code} is still {1e3 * (pairs[-1][1] - final):+.3f} mV from its level "
+                  f"after {1e9 * (end - start):.0f} ns", flush=True)
+            settled = end - start
+        else:
+            settled = measure.settling_time([pair[0] for pair in pairs], [pair[1] for pair in pairs], start, final, LSB_V / 2)
+        results[f"low_step_{code}_ns"] = 1e9 * settled
+    if not results:
+        raise measure.MeasureError("the sequence has no step out of code 0")
+    results["low_step_worst_ns"] = max(results.values())
+    return results
 
 
 def ladder_figures(arguments):
@@ -76,11 +105,24 @@ def settling_figures(arguments):
         pairs = [(time, value) for time, value in zip(times, values) if start <= time < stop]
         return [pair[0] for pair in pairs], [pair[1] for pair in pairs]
 
+    try:
+        codes = [int(code) for code in arguments.codes.split(",")]
+    except ValueError as error:
+        raise measure.MeasureError(f"can't read the codes '{arguments.codes}'") from error
+    if len(codes) != len(edges) + 1 or any(not 0 <= code <= 255 for code in codes) or any(a == b for a, b in zip(codes, codes[1:])):
+        raise measure.MeasureError(f"codes {arguments.codes} must give the code before the first edge and a new code after each")
+
     # judge every edge against the level just before the next one
     ends = edges[1:] + [arguments.stop]
     settle, overshoot, recovery, excursion = [], [], [], []
-    for edge, end in zip(edges, ends):
+    initial = final_before(edges[0], out)
+    check_level(initial, codes[0], edges[0])
+    for edge, end, before, after in zip(edges, ends, codes, codes[1:]):
         out_final, ref_final = final_before(end, out), final_before(end, vref)
+        check_level(out_final, after, end)
+        if (out_final - initial) * (after - before) <= 0:
+            raise measure.MeasureError(f"OUT moves from {initial:.4f} to {out_final:.4f} V on the step from code {before} to {after}")
+        initial = out_final
         edge_t, edge_out = window(edge, end, out)
         ref_t, ref_v = window(edge, end, vref)
         settle.append(measure.settling_time(edge_t, edge_out, edge, out_final, LSB_V / 2))
@@ -92,8 +134,58 @@ def settling_figures(arguments):
           "vref_excursion_mv": 1e3 * max(excursion)})
 
 
+# A settled level must lie within 5% of full scale of its code's ideal level. That holds a trimmed part
+# with its drift and output offset, and fails an output that is stuck, inverted or on the wrong code.
+LEVEL_TOLERANCE_V = 0.06
+
+
+def check_level(value, code, moment):
+    if abs(value - code * LSB_V) > LEVEL_TOLERANCE_V:
+        raise measure.MeasureError(f"OUT reads {value:.4f} V before {moment:g} s, not within {1e3 * LEVEL_TOLERANCE_V:.0f} mV "
+                                   f"of code {code} at {code * LSB_V:.4f} V")
+
+
 def function_figures(arguments):
-    emit(function_error(staircase(measure.read_table(folder() / arguments.file, 2), sequence.FUNCTION)))
+    rows = measure.read_table(folder() / arguments.file, 4)
+    emit(function_error(staircase(rows, sequence.FUNCTION)))
+    emit(glitches(rows, sequence.FUNCTION, sequence.CARRIES))
+
+
+def glitches(rows, steps, carries):
+    """OUT outside the band between the levels before and after each carry, and VREF's largest move from its level before it.
+
+    The peak is in LSB, the impulse (the area outside the band) in mV ns and VREF in mV; the worst of each is printed too.
+    """
+    times = [row[0] for row in rows]
+    out = [row[1] for row in rows]
+    vref = [row[3] for row in rows]
+    edges = steps.edges(carries)
+    if len(edges) < 2 * len(carries):
+        raise measure.MeasureError(f"the sequence takes {len(edges)} carries, not each of {len(carries)} both ways")
+
+    def level(values, end):
+        settled = [value for time, value in zip(times, values) if end - steps.read_s <= time < end]
+        if not settled:
+            raise measure.MeasureError(f"no samples just before {end:g} s")
+        return sum(settled) / len(settled)
+
+    results, worst = {}, {"glitch_peak_lsb": 0.0, "glitch_impulse_mvns": 0.0, "glitch_vref_mv": 0.0}
+    for previous, code, start, end in edges:
+        low, high = sorted((level(out, start), level(out, end)))
+        window = [(time, value, ref) for time, value, ref in zip(times, out, vref) if start <= time < end]
+        if len(window) < 2:
+            raise measure.MeasureError(f"no samples after the step from {previous} to {code} at {start:g} s")
+        outside = [max(value - high, low - value, 0.0) for _, value, _ in window]
+        impulse = sum(0.5 * (first + second) * (later[0] - earlier[0])
+                      for first, second, earlier, later in zip(outside, outside[1:], window, window[1:]))
+        ref_before = level(vref, start)
+        name = f"glitch_{previous}_{code}"
+        found = {"peak_lsb": max(outside) / LSB_V, "impulse_mvns": 1e12 * impulse,
+                 "vref_mv": 1e3 * max(abs(ref - ref_before) for _, _, ref in window)}
+        for key, value in found.items():
+            results[f"{name}_{key}"] = value
+            worst[f"glitch_{key}"] = max(worst[f"glitch_{key}"], value)
+    return {**results, **worst}
 
 
 def function_error(readings):
@@ -162,6 +254,40 @@ def stability_figures(arguments):
         worst[loop] = min(worst.get(loop, 180.0), margin)
     for loop, margin in worst.items():
         print(f"{loop}_pm_deg = {margin:.4g}")
+    arguments.file = arguments.state
+    state_figures(arguments)
+
+
+# A working operating point has every ladder switch gate at a rail, VREF well away from the
+# reference's zero-current state at 0 V and from VDD, and OUT at its code. ngspice's transient
+# fallback can end with a driver latch at mid-supply or the reference in its zero-current state.
+# The VREF window is wide, because the benches force trim codes 0 and 63 (0.49 to 0.69 V) and a
+# faulty reference must still give its figures rather than stop the run.
+GATE_LIMIT_V = 0.05
+VREF_RANGE_V = (0.3, 0.9)
+OUT_LIMIT_V = 0.06
+
+
+def state_figures(arguments):
+    """Judge the operating points that a bench recorded: code, VREF, OUT and the eighteen switch gates in each row."""
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError("SIGNOFF_VDD is not set to a supply") from error
+    rows = measure.read_table(folder() / arguments.file, 22)
+    gate, out = 0.0, 0.0
+    vrefs = []
+    for row in rows:
+        code, vref, output, gates = row[1], row[2], row[3], row[4:]
+        worst_gate = max(min(abs(value), abs(supply - value)) for value in gates)
+        error = abs(output - 2 * vref * code / 256)
+        if worst_gate > GATE_LIMIT_V or not VREF_RANGE_V[0] <= vref <= VREF_RANGE_V[1] or error > OUT_LIMIT_V:
+            raise measure.MeasureError(f"an operating point at code {code:g} is not the working one: a switch gate "
+                                       f"{1e3 * worst_gate:.0f} mV from its rail, VREF {vref:.4f} V, OUT {output:.4f} V")
+        gate, out = max(gate, worst_gate), max(out, error)
+        vrefs.append(vref)
+    emit({"state_points": len(rows), "state_gate_mv": 1e3 * gate, "state_vref_low_v": min(vrefs),
+          "state_vref_high_v": max(vrefs), "state_out_mv": 1e3 * out})
 
 
 def main(argv=None):
@@ -181,9 +307,10 @@ def main(argv=None):
     command("linearity", linearity_figures, "linearity.txt")
     command("ladder", ladder_figures, "ladder.txt")
     command("function", function_figures, "function.txt")
-    command("settling", settling_figures, "settling.txt", times=("stop",), edges="")
+    command("settling", settling_figures, "settling.txt", times=("stop",), edges="", codes="")
     command("startup", startup_figures, "startup.txt", times=("down", "release"), final="startup_final.txt", expect=0.6, tolerance=0.03)
-    command("stability", stability_figures, loops=",".join(STABILITY_LOOPS))
+    command("stability", stability_figures, loops=",".join(STABILITY_LOOPS), state="state.txt")
+    command("state", state_figures, "state.txt")
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
