@@ -226,3 +226,109 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - ref_amp closed-loop output resistance at most 4.4 ohm.
      - ref_amp_loop at tt, ss_hot and ff_hot.
      - 1.03 ohm at tt, 1.69 at ss_hot, 4.33 at ff_hot with the reservoir in place, 1.12 at ss_cold (commit 7ec53ec) and 0.73 at ff_cold (commit 652945d, extracted ladder). The crossing ff, 1.62 V, 125 C read 4.71 ohm, over the budget, before the ref_amp output sink was raised to 90 uA. After it (ref_amp_loop, commit 7685cea) the crossing reads 3.69 ohm and every other corner and 125 C crossing at most 3.38 ohm, so the budget is met.
+
+Findings of the review of the first release and of the second plan
+------------------------------------------------------------------
+
+The first release was reviewed as netlists and waveforms, rerun at its corners and crossings, checked against measurement cases that its tests did not hold, and profiled for run time. The plan of the second release was then reviewed with the built netlists. Results name the bench, the corner and the commit; the whole run is recorded in doc/runs.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 22 20 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 30
+     - Major-carry glitch: 127 to 128 at tt put 250.8 mV (53 LSB) and 10,529 mV ns on OUT outside the step.
+     - serious
+     - deglitch holds out_amp's input across every code change; the drivers start at least 5 ns after a code edge so the hold opens first.
+     - function prints the peak, impulse and VREF dip of the carries 63/64, 127/128 and 191/192 both ways at every corner, as goals; deglitch_carry for the cell.
+     - Before the hold, function at tt read 57.3 LSB and 11,378 mV ns (step A of the fifth round). With it, the whole run of step K of the fifth round reads at most 2.70 LSB and 603 mV ns (ff_hot; 0.88 LSB and 223 mV ns at tt), and deglitch_carry at most 2.60 LSB and 628 mV ns over the five corners (step F of the fifth round). VREF dips 55 to 89 mV, a miss of its 60 mV target listed in signoff/pending.
+   * - 31
+     - Output offset after the gain trim: TUE at code 128 up to 1.19 LSB, codes 0 and 1 on VSS.
+     - serious
+     - Offset trim and two-point production trim.
+     - Part of the next release (offset trim, range pin, TUE); not built in this one.
+     - Not built yet. Systematic offset at ff, 1.62 V, 125 C now -0.06 mV (out_amp_loop, step J of the fifth round; 1.03 mV before).
+   * - 32
+     - Slow recovery from code 0: codes 1, 3 and 2 stayed at 0 V for 1.5 us after code 0 in a sample with a negative offset.
+     - serious
+     - A clamp on out_amp's Miller node that tracks the pull-down's working point.
+     - linearity steps from code 0 (held 2 us) to 1, 2, 4 and 8 in every mismatch sample, low_step_worst_ns as a goal; out_amp_low_step with -0.5 LSB of residual.
+     - out_amp_low_step with -0.5 LSB of residual: 118 to 246 ns over the corners, at most 325 ns over six samples at ss_hot (step J of the fifth round; 5.0 to 8.8 us before). In the whole run of step K of the fifth round 132 of 150 samples settle within 400 ns, and 18, all with untrimmed offsets below -5.7 mV, not within their 1 us dwell. Listed in signoff/pending until the offset trim exists.
+   * - 33
+     - Power-down current of 3,120 nA at ff_hot, all logic leakage; 0.15 um clamps move out_amp's offset by 1.03 mV.
+     - serious
+     - L = 0.5 on static logic that stays powered, L = 1 on PMOS clamps, footers on the hold's stacks.
+     - startup prints pd_current_na at every corner as a goal; out_amp_loop offset at the crossing.
+     - At most 18.8 nA (ff_hot) and 1.1 nA at tt (startup, whole run of step K of the fifth round); offset -0.06 mV at the crossing.
+   * - 34
+     - out_amp's cascode XMC1 at the edge of triode at ss_cold.
+     - minor
+     - Lower folding nodes at every corner (XMNC 2.9/16, XMBC doubled).
+     - out_amp_loop prints cascode_margin_mv.
+     - 69 mV at ss_cold with 5 uA of bias, 63 to 86 mV over eight samples, but 40 mV at ref_core's own 5.67 uA, against 50 mV. Three sizes recorded; listed in signoff/pending.
+   * - 35
+     - The settling post passes a stuck or inverted output.
+     - serious
+     - The post takes each edge's code and fails when OUT does not end within 60 mV of the code's level or moves against the step.
+     - tests/test_post.py: stuck with 10 uV of ripple, inverted, half-size, and a step the wrong way.
+     - All four fail the post.
+   * - 36
+     - The model row cannot fail on gain, because each side is trimmed by its own search.
+     - serious
+     - The model is read at the transistors' trim code.
+     - model bench; tests/test_model_bench.py with a model 2% high.
+     - A 2% gain error planted in the fitted VCORE reads 2.0046% at tt (step A of the fifth round), 0.0045% without it.
+   * - 37
+     - Tests that cannot catch their bug: a 200 ns final window, VREF excursion from the level before the edge, full scale without 256/255.
+     - minor
+     - A case with a known answer for each.
+     - tests/test_post.py and tests/test_records.py.
+     - Each case fails on its bug, which was tried on a copy of the post script.
+   * - 38
+     - Operating points at ss_cold end in ngspice's transient fallback.
+     - serious
+     - Not cured. psrr, drift and stability record every operating point and fail the run unless it is the working one.
+     - post scripts of psrr, drift and stability (state_gate_mv, state_vref_low_v, state_vref_high_v, state_out_mv); tests/test_post.py.
+     - At ss_cold 1 of 1, 10 of 32 and 22 of 36 operating points still fall back (step G of the fifth round). In the whole run of step K of the fifth round every recorded point was the working one, every gate within 0.5 mV of its rail. Listed in signoff/pending.
+   * - 39
+     - The sign-off took 255 to 282 CPU minutes, too long for a two-core machine.
+     - serious
+     - The trim search from one transient, abstol 1e-10 and noopiter.
+     - whole run.
+     - Whole run of step K of the fifth round: 72 minutes and 509 CPU minutes on 8 cores, linearity 400 of them. The input hold doubled the cost of each whole-DAC transient, so the run is over its budget; listed in signoff/pending.
+   * - 40
+     - The 0.6 V range made at the feedback tap loses the output loop.
+     - blocking
+     - The range takes its input from a 1/6 tap.
+     - Part of the next release.
+     - Not built yet.
+   * - 41
+     - Driver timing cannot reach the glitch target.
+     - serious
+     - The input hold.
+     - As finding 30.
+     - As finding 30.
+   * - 42
+     - A negative residual offset still holds out_amp at code 0.
+     - serious
+     - The Miller-node clamp of finding 32.
+     - As finding 32.
+     - As finding 32; with -0.5 LSB of residual the worst step is 246 ns at ss_hot.
+   * - 43
+     - TUE of 2 LSB over the corners is out of reach.
+     - serious
+     - Goals of 1 LSB at 27 C and 3 LSB over the corners.
+     - Part of the next release, with the offset trim.
+     - Not built yet.
+   * - 44
+     - The added figures break the run-time budget.
+     - blocking on two cores
+     - Every new figure in a run that already trims: the carries in function, the steps from code 0 in linearity, the power-down current in startup.
+     - whole run.
+     - No bench was added to the sign-off. See finding 39.

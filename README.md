@@ -5,14 +5,14 @@ toprung is an 8-bit voltage-mode R-2R DAC hard macro for SKY130. It sets offset-
 A resistorless sub-threshold MOS reference makes VCORE (about 0.225 V) and the bias currents of both op-amps. The reference buffer amplifies VCORE to VREF = 0.600 V through a tapped res_high_po string, whose 6-bit trim code moves the gain over about ±15%. VREF drives a res_high_po R-2R ladder whose legs are switched between VREF and VSS by the code. The output buffer takes one third of the ladder voltage and amplifies it by 6, so OUT is twice the ladder voltage.
 
 ```
- ref_core --VCORE--> ref_amp --VREF--> r2r_ladder --LAD--> out_gain --INP--> out_amp --OUT--> 10 kOhm || 10 pF
-    |                 ^  |     (sensed     ^                  ^                  |
-    |                 |  +-- trim_string   D[7:0]             +------- FB -------+
-    |                 +----- TAP <- T[5:0]
+ ref_core --VCORE--> ref_amp --VREF--> r2r_ladder --LAD--> out_gain --TAPPED--> deglitch --INP--> out_amp --OUT--> 10 kOhm || 10 pF
+    |                 ^  |     (sensed     ^                  ^                 ^                      |
+    |                 |  +-- trim_string   ladder_driver x9   |                 D[7:0]                 |
+    |                 +----- TAP <- T[5:0]   ^ D[7:0]         +---------------- FB --------------------+
     +-- IBREF to ref_amp, IBOUT to out_amp
 ```
 
-Every block is a hand-written ngspice subcircuit in cells/, except cells/trim_string.sp, which scripts/gen_trim_string.py writes. The top level cells/toprung_dac.sp only connects the blocks. Nine ladder_driver cells give the ladder's 18 switches break-before-make gate edges of 13 to 27 ns, the ninth holding the termination leg. The ladder core (resistors and switches) is drawn by layout/r2r_ladder.py with gdstk.
+Every block is a hand-written ngspice subcircuit in cells/, except cells/trim_string.sp, which scripts/gen_trim_string.py writes. The top level cells/toprung_dac.sp only connects the blocks. Nine ladder_driver cells give the ladder's 18 switches break-before-make gate edges of 13 to 27 ns, starting at least 5 ns after a code edge, the ninth holding the termination leg. deglitch holds out_amp's input on 1 pF from any code edge until the ladder and VREF have settled, 56 to 117 ns over the corners, so the switching transient of a major carry stays off OUT. The ladder core (resistors and switches) is drawn by layout/r2r_ladder.py with gdstk.
 
 ## Pins
 
@@ -28,28 +28,41 @@ The [datasheet](doc/datasheet.md) gives the ratings, the characteristics over th
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on commit 9b60603 (doc/runs.md, Fourth round), which ended with SIGNOFF PASS on both configurations, with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255.
+The figures below come from the whole sign-off run of `.ci/run` on a fresh clone of the commit of step K of the fifth round (doc/runs.md, Fifth round), with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255. Every row of the specification passed in that run, but it ended with SIGNOFF FAIL: its goals check stopped with an error, because the goals then named bench figures, which a goal cannot bound, and the planted fault ref_core_stack_device_doubled stopped in a state check instead of failing its row. Both are mended in step L of the fifth round (doc/runs.md), and the design targets below are read from that run's figures.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0132 LSB | ff_hot (0.0028 at tt) | met at every corner |
-| DNL, codes 8 to 255 | at most 0.5 LSB | 0.212 LSB | ff_hot, sample 17 of 150 | met at every corner |
+| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0123 LSB | ss_hot (0.0032 at tt) | met at every corner |
+| DNL, codes 8 to 255 | at most 0.5 LSB | 0.221 LSB | ss_hot, sample 20 of 150 | met at every corner |
 | Monotonic | every step rises | 1 in every sample | 150 samples | met |
-| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.152 LSB | ff_hot, sample 17 | met, stretch met |
-| Full-scale error at 27 C after trim | within ±0.5% | -0.343% | ss_cold, sample 4 of 50 | met at every corner |
-| Full-scale drift, -40 to 125 C | within ±2% | 0.430% | ff_hot (tt, ss_cold, ff_hot) | met |
+| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.136 LSB | ss_hot, sample 5 | met, stretch met |
+| Full-scale error at 27 C after trim | within ±0.5% | -0.257% | ss_cold, sample 1 of 50 | met at every corner |
+| Full-scale drift, -40 to 125 C | within ±2% | 0.448% | ss_cold (tt, ss_cold, ff_hot) | met |
 | Supply rejection at code 128, DC | at least 26 dB (stretch 36) | 52.1 dB | ss_hot | met, stretch met |
-| Settling 0 to 255, ±0.5 LSB | at most 400 ns | 210 ns | ss_hot (157 at tt) | met at every corner |
-| Power at code 255 | at most 2 mW | 0.866 mW | tt | met |
-| Reference loop phase margin | at least 45 deg | 57.7 deg | ff_cold (60.4 at tt) | met at every corner |
-| Output loop phase margin | at least 45 deg | 59.6 deg | ff_cold (70.2 at tt) | met at every corner |
+| Settling 0 to 255, ±0.5 LSB | at most 400 ns | 288 ns | ss_hot (205 at tt) | met at every corner |
+| Power at code 255 | at most 2 mW | 0.894 mW | tt | met |
+| Reference loop phase margin | at least 45 deg | 57.8 deg | ff_cold (60.5 at tt) | met at every corner |
+| Output loop phase margin | at least 45 deg | 63.1 deg | ff_cold (72.5 at tt) | met at every corner |
 | Start-up from supply ramp and power-down release | at most 50 us | 10.1 us | ss_hot | met at every corner |
-| Model full-scale agreement | within ±0.5% | +0.0075% | ff_hot | met at every corner |
+| Model full-scale agreement | within ±0.5% | +0.0082% | ff_hot | met at every corner |
 | Trim accepted (own row) | 1 in every sample | 1 in every sample | 50 samples | met |
 
-The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.141 LSB over 30 mismatch samples at each of tt, ss_cold and ff_hot (limit 0.5 LSB), in the same `.ci/run` of commit 9b60603. `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic.
+| Design target | Bound | Worst figure | Where | Status |
+|---|---|---|---|---|
+| OUT outside the band on the carries 63/64, 127/128, 191/192, both ways | at most 10 LSB | 2.70 LSB | ff_hot (0.88 at tt) | met |
+| Glitch impulse on the same carries | at most 1000 mV ns | 603 mV ns | ff_hot (223 at tt) | met |
+| VREF move on the same carries | at most 60 mV | 89.1 mV | ff_cold (55.2 at tt) | missed, pending |
+| Steps out of code 0 to codes 1, 2, 4, 8, with mismatch | at most 400 ns | not settled in 1 us in 18 of 150 samples | samples with offsets below -5.7 mV | missed, pending |
+| Supply current in power-down | at most 100 nA | 18.8 nA | ff_hot (1.1 at tt) | met |
+| Overshoot of OUT | at most 60 mV | 23.3 mV | ff_cold | met |
+| VREF excursion on code edges | at most 60 mV | 100.5 mV | ss_cold (63.5 at tt) | missed, pending |
+| VREF recovery to 0.25 LSB | at most 150 ns | 199 ns | ss_hot (149 at tt) | missed, pending |
+| Reference loop margin | at least 60 deg | 57.8 deg | ff_cold | missed, pending |
+| Output loop margin | at least 60 deg | 63.1 deg | ff_cold | met |
 
-The same run prints the design targets of the architecture. The output offset at OUT is 5.6 mV sigma at tt over 30 samples (target 7 mV). OUT overshoots by at most 23.0 mV (ff_cold, target 60 mV). VREF moves by 64.7 mV at tt and up to 100.5 mV at ss_cold on a code edge (target 60 mV), and is back within 1.17 mV after 122 ns at tt and up to 174 ns at ff_hot (target 150 ns). The reference loop misses the 60 deg target at ff_cold and ff_hot, and the output loop at ff_cold by 0.4 deg. The run took 40 minutes wall and 283 CPU minutes on 8 cores, and a repeat on commit b84f462 37 minutes and 259 CPU minutes with the same figures, against the aim of 30 minutes. The planted faults ref_amp_without_zero_resistor, trim_tap_on_wrong_node and ref_core_stack_device_doubled were all caught. Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
+The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml` with SIGNOFF PASS in the same `.ci/run`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.153 LSB over 30 mismatch samples at each of tt, ss_cold and ff_hot (limit 0.5 LSB). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic. Only capacitance is extracted, so a DC figure of the extracted ladder equals the schematic's to every digit. The wire resistance of the drawn tracks, computed from the geometry, adds 0.004 LSB of DNL and 0.011 LSB of INL.
+
+The trim search of the benches chose the trim bench's code in all 50 mismatch draws that the two share. The output offset at OUT before an offset trim spreads from -17.5 to +16.4 mV over the 150 linearity samples, and the offset trim of the next release is listed as not built. At ss_cold most AC and DC operating points still end in ngspice's transient fallback; every such point is recorded and was the working one. The run took 72 minutes and 509 CPU minutes on 8 cores (doc/runs.md), against the aim of 30 minutes and 200 CPU minutes, because the input hold about doubled the cost of each whole-DAC transient. Rows, goals and parts of the specification that are not met or not built are listed in signoff/pending with their reasons.
 
 ![Ladder core layout](doc/r2r_ladder_layout.png)
 
@@ -76,7 +89,7 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 | models/ | The Verilog-A model of the macro, compiled by `make model` |
 | scripts/ | Table sweeps, netlist generators, the datasheet's table and curves, and the records |
 | layout/ | The gdstk script that draws the ladder core, and its plot |
-| tables/ | gm/ID, switch and inverter tables, written by scripts/sweep_tables.py |
+| tables/ | gm/ID, switch, inverter and off-state leakage tables, written by scripts/sweep_tables.py |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurements and the trim procedure, with their cases |
 | doc/ | The datasheet, design notes, the design review, the record of runs and the records through the model |
@@ -86,6 +99,8 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 The production trim reads the output at code 255 for every trim code at 27 C and 1.8 V. It ignores readings from the first one within 0.25 V of VDD, requires every step to raise full scale by 0.3% to 0.7%, needs two neighbouring readings that bracket 1.200 V, and keeps the code nearer to 1.200 V (the lower one on an exact tie). Anything else fails the part with a reason. toprung/trim.py implements the rule and toprung/trim_bench.py runs it against ngspice.
 
 The trim bench prints the two ends of its sweep, the output at code 255 at trim codes 0 and 63 (sweep_code0_v and sweep_code63_v). For a part that the trim accepts it then prints trim_accepted = 1 beside the full-scale errors and the chosen code. For a part that it refuses it prints trim_accepted = 0 and the reason, prints no full-scale error, and exits with 0, because a refused part is a result of production test. The row trim_accepted asks for 1 at every corner and mismatch sample of the full-scale error row. A failed simulation or a sweep with missing or unreadable readings still ends the bench with an error.
+
+Every other bench that judges a row after trim finds the trim code itself, in benches/trim.inc, before it moves to its corner. A binary search of six readings finds the highest code below the target, and two more readings of that code and the next must bracket it, so a part whose target is not bracketed fails the run. The readings are the ends of 1 us segments of one transient that is stopped and resumed at each new trial code, because each operating point of the whole DAC costs a gmin-stepped solution. A reading then lies up to about 25 uV from its settled value, so where the bracketing pair disagrees with the search within that much the pair moves by one code and is read again. In single runs at each corner the search chose the same codes as the trim bench (36 at tt, 44 at ss, 28 at ff).
 
 ## Model
 
@@ -105,9 +120,9 @@ The testbench `model` (toprung/model_bench.py) fits every parameter from block r
 |---|---|---|
 | Ladder | r2r_ladder with its nine ladder_driver cells, loaded by out_gain, from an ideal 0.6 V VREF, at code 0, each single bit and code 255 | weights, ladder_offset |
 | Reference | ref_core, ref_amp and trim_string loaded by the ladder at code 255; trim codes 0 and 63 at 27 C and 1.8 V, trim code 36 at -40, 27 and 125 C, at 1.62 and 1.98 V, and at the corner | vcore, tap_units, vref drift |
-| Buffer | out_amp and out_gain biased by ref_core, LAD fed through 10 kOhm, into the rated load; at the levels of codes 255 and 8, with 100 uA more load, in power-down, and an AC sweep | gain, offset drift, output_resistance, powerdown_resistance, pole_frequency, pole_q |
+| Buffer | out_gain, deglitch (held closed) and out_amp biased by ref_core, LAD fed through 10 kOhm, into the rated load; at the levels of codes 255 and 8, with 100 uA more load, in power-down, and an AC sweep | gain, offset drift, output_resistance, powerdown_resistance, pole_frequency, pole_q |
 
-The bench then trims the model and the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads both at code 255 at the corner and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). It also prints the parameters, both trim codes, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figure in Results comes from the whole run. In single runs of `signoff sim signoff/toprung.toml model --corner CORNER --samples 0` at each corner on commit b9e8795, both trims chose the same code at every corner (36 at tt, 44 at ss, 28 at ff).
+The bench then trims the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads it and the model at code 255 at the corner with the transistors' trim code, and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). Because the model is read at the transistors' code, a gain error of the model reads one for one (a 2% error planted in the fitted VCORE read 2.0046% at tt). It also prints the parameters, the transistors' trim code and the code that the model's own search would choose, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figure in Results comes from the whole run. In single runs of `signoff sim signoff/toprung.toml model --corner CORNER --samples 0` at each corner on commit b9e8795, both trims chose the same code at every corner (36 at tt, 44 at ss, 28 at ff).
 
 The planted fault trim_tap_on_wrong_node wires the tap of trim code 36 onto the node of code 40. On a patched copy at tt (signoff sim, not a whole signoff run) the model bench reads the transistors trimmed to code 35, vref_v of 0.6122 V instead of 0.6003 V and a gain law error of -1.94%.
 

@@ -2,7 +2,7 @@
 
 toprung is an 8-bit voltage-output DAC for SKY130, delivered as a hard macro for analog use beside digital logic. You use it to set offset-correction and threshold voltages in a sensor interface. It drives 0 to 1.195 V in steps of 4.6875 mV into a load of 10 kOhm and 10 pF, from a 1.62 to 1.98 V supply and from -40 to 125 C, after a single gain trim at 27 C. The macro contains its own resistorless sub-threshold MOS reference, so it needs no external reference, bias current or clock. A reference buffer sets VREF = 0.600 V on a res_high_po R-2R ladder, and an output buffer with a gain of 2 drives OUT. The code, the gain trim and the power-down input are static CMOS pins, and the macro holds no register.
 
-Every figure in this datasheet comes from ngspice simulation of the transistor-level circuit with junction areas and estimated wire loads, except the yield over mismatch, which comes from the Verilog-A model and says so. Each figure names the run that made it and whether the R-2R ladder was simulated as its schematic or as extracted from its layout. No part has been measured on silicon. Only the ladder core is drawn so far (the last figure), and the other blocks have no layout yet, so the macro has no outline or pin placement.
+Every figure in this datasheet comes from ngspice simulation of the transistor-level circuit with junction areas and estimated wire loads, except the yield over mismatch, which comes from the Verilog-A model and says so. Each figure names the run that made it and whether the R-2R ladder was simulated as its schematic or as extracted from its layout. Only capacitance is extracted from the ladder's layout, so a DC figure of the extracted ladder (DNL, INL, full scale) equals the schematic's to every digit. The wire resistance of the drawn tracks, computed from their geometry, adds 0.004 LSB of DNL and 0.011 LSB of INL. No part has been measured on silicon. Only the ladder core is drawn so far (the last figure), and the other blocks have no layout yet, so the macro has no outline or pin placement.
 
 ## Pins
 
@@ -22,6 +22,10 @@ The inputs drive transistor gates only, so they draw no DC current. The testbenc
 OUT is the code times a full scale FS of 1.200 V divided by 256, so code 255 gives 1.1953 V once the macro is trimmed. FS is defined as 256 V(255) / 255, so an output offset counts as full-scale error and the trim removes it at code 255.
 
 Linearity is judged against the endpoint line through codes 8 and 255. Codes 0 to 7 lie within 37.5 mV of VSS, where an output offset of either sign can hold OUT on the rail, so their error is reported apart and is not part of DNL or INL.
+
+## Code changes
+
+A code change first opens a hold switch in front of the output buffer, within a nanosecond of the first edge on D[7:0], and the ladder switches start to move only 5 ns or more after the edge. The buffer then keeps its old input on 1 pF while the ladder and VREF settle, 56 ns at ff, 1.98 V, -40 C to 117 ns at ss, 1.62 V, 125 C, and a later edge restarts the hold. OUT therefore starts its step that long after the code, and the settling time in the table includes it. The switching transient of a major carry (63 to 64, 127 to 128, 191 to 192) stays off OUT, so OUT moves past the band between the old and new level by a few LSB at most, while VREF inside the macro still dips by 55 to 89 mV. Change the code bits together, within a few nanoseconds. A bit that arrives while the hold is open extends it, but one that arrives after the hold has closed moves OUT a second time.
 
 ## Absolute maximum ratings
 

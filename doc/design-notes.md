@@ -108,6 +108,44 @@ The second attempt raised K to 24 and left I0 and N alone. The larger gate of XM
 
 The third attempt raised I0 to 4 x IB and widened the replica XMN8 by the same ratio, so the pull-up is still cut off at N x I0 = 11.7 x IB. The margin rose at every corner (the least rise 0.9 deg at ss_hot), and settling in out_amp_loop and out_amp_step was faster or within 3 ns, the worst 2.6 ns later on the rise at ss_hot (out_amp_loop). The settling bench of the whole DAC at tt read 157 ns on the rise instead of 156 ns and 200 ns on the fall instead of 181 ns. On the fall both runs approach code 0 through a slow tail just above 0.5 LSB. Before and after the change OUT reads 0.70 LSB from its final value 170 ns after the edge, 0.50 and 0.61 LSB at 180 ns, 0.44 and 0.49 LSB at 200 ns, and 0.28 and 0.25 LSB at 220 ns, so a tenth of an LSB in that tail moves the crossing of the band by 19 ns. The fall is not a row of the specification, and the rise that is grew by 1 ns. This attempt is kept (cells/out_amp.sp), because it gives the source limit room for mismatch, lifts the output loop's margin and fixes draw 60.
 
+## Input hold
+
+deglitch holds out_amp's input on 1 pF of MIM across every code change, so the ladder's switching transient never reaches OUT. Each code bit has an edge detector whose two nfet stacks conduct for 6 to 17 ns after a rising or a falling edge. They pull the hold switch's gate H low and empty the timing capacitor at T. A 255 kOhm res_high_po refills the 0.2 pF at T, so the hold ends a fixed time after the last edge, and a later edge extends it. The switch is a 0.84/0.15 nfet, since IN stays below 0.2 V, with a half-size dummy on the complementary phase that turns on after the switch is off and takes its charge from OUT only. Footer devices under the stacks turn off in power-down.
+
+The cell alone (deglitch_carry, step C of the fifth round, trim code 36, no mismatch) held for 55 ns at ff_cold to 113 ns at ss_hot. The carries 63/64, 127/128 and 191/192 both ways read at most 3.76 LSB and 886 mV ns at ff_hot, against 57 LSB and 11,378 mV ns without the hold at tt (function, step A of the fifth round). The pedestal at INP was at most 0.28 mV. The ff_hot impulse is VREF's overshoot after its dip, which outlasts the hold.
+
+These failures were met on the way:
+
+- A sum of all sixteen gate deviations crossed 50 mV within 0.2 ns of an edge, because every gate couples a few mV at once, so the bench measured a negative lead. The bench now takes the earliest single gate to move 50 mV.
+- ngspice read an edge label such as `63_64` as the number 63, so two edges printed under one name. The labels start with a letter.
+- The hold time barely followed the timing resistor (84 to 83 ns at tt from 180 to 160 kOhm), because a 0.42/1 H pull-up charged the stacks' drains slowly. It is now 1/1.
+- With the delay nfet at L = 2 the falling-edge pulse at ss_cold was too short to empty T, and the hold shrank to 75 ns. L = 4 restored it.
+- The sixteen off 4/0.15 stacks leaked 53 nA at ff_hot. The power-down footers bring the cell to 6.6 nA.
+
+The first cut raced the ladder drivers. The hold opened 0.25 to 0.45 ns after a rising edge, while the first switch gate moved 0.5 ns after it at ff_cold, and its sub-ns edges doubled the cost of a linearity run (73,000 against 39,000 Newton iterations at tt). With the stack devices at 1/0.5 the same deck took 51,500 iterations (ngspice on copies of the tt deck, step E of the fifth round). The drivers now start at least 5.2 ns after a code edge (two long-channel inverters ahead of each), the hold stacks are 1/0.5 and the reset stacks 2/0.5, and the hold opens at least 3.4 ns before the first gate moves at every corner (deglitch_carry and driver_timing, step F of the fifth round). On the way, weak 1/0.5 reset stacks on the old 0.4 pF left T partly charged, and the hold shrank to 4 to 26 ns with a 20 mV pedestal, which the 2/0.5 reset stacks, the 0.2 pF capacitor and a longer falling-edge delay device (L = 10) cured. A 280 kOhm timer held for 120 to 125 ns at ss_hot, and 255 kOhm brings it to 112 to 117 ns. The carry bench itself stopped under signoff where a gate that did not move failed its measurement, and now takes one running maximum over all sixteen gates.
+
+## Power-down leakage
+
+In power-down the first release drew 3,120 nA at ff_hot, almost all through off pfet_01v8 devices at L = 0.15 in static logic that stays powered. The ladder drivers' inverter, NOR pull-ups and buffers, the trim bit buffers and the PD inverters now use L = 0.5, and the PMOS power-down clamps L = 1 (tables/leakage.csv, written by scripts/sweep_tables.py, gives 206 nA/um off at L = 0.15 against 0.016 nA/um at L = 0.5 at ff_hot). The four blocks then drew 11.5 nA at ff_hot and the macro 223 nA, 211 of them in out_amp (startup bench and a copy with a probe in each block's supply, step H of the fifth round). With out_amp's clamps lengthened too the macro read 23.2 nA at ff_hot (startup, step I of the fifth round).
+
+The 0.15 um clamp on ref_core's PBIAS had leaked into the core branch at 125 C. Without it VCORE at ff_hot rose by 1.41 mV and the trimmed output at code 128 by 3.7 mV, so this is a real shift of the reference.
+
+A first try widened the driver buffers to 1.68/0.5. Their gates then loaded the weak NOR pull-up 6.7 times more, and the time a leg sat on neither rail grew by 0.8 to 1.6 ns. The buffers stay 0.84/0.5, which adds 0.1 to 0.7 ns.
+
+## Recovery from code 0
+
+At code 0 a negative residual offset opens the output loop, and the Miller node X integrated to 1.0 to 1.5 V, so a step to code 1 took 5 to 9 us (out_amp_low_step with -0.5 LSB of residual, commit 077be2e's out_amp). A clamp now holds X 12 to 20 mV above its working point at every corner. XMPK copies half of the replica current of XMN8 and meets 0.69 I0 from XMNK at node CMP, so the clamp tracks the pull-down's own operating point. XMKL limits its current to 0.25 uA, and its bias comes from its own copies (NCL) built at the same lengths as NB. With -0.5 LSB of residual the worst step out of code 0 took 118 ns at ff_cold to 246 ns at ss_hot, and at most 325 ns over six mismatch samples at ss_hot (step J of the fifth round).
+
+These failures were met on the way:
+
+- A replica nfet with its source on OUT put 8.7 uA into OUT. The pull-down then needed a higher X, the clamp engaged at code 0 and code 1 at ss_hot, and OUT sat at 4 to 7 mV at code 0.
+- Sensing the pull-up gate Z matched the class-AB comparator, but X and Z then formed two integrators in one loop, which oscillated at code 0 with a period near 0.75 us.
+- XMNK on NB coupled CMP into the folding sinks' bias. The crossover at code 8 moved by 8% and slew fell by 10%. The separate NCL bias cured it.
+- A first NCL diode at another length than NB did not track over the corners and gave 10 mV of offset at ff_cold.
+- When PD rose, NCL falling kicked CMP to -0.37 V through XMNK. XMSP now clamps CMP in power-down.
+
+The diode-side cascode XMC1 had 7 mV of margin at ss_cold. XMNC went from 0.5/4 to 2.9/16, which moves the folding nodes down together at every corner, and XMBC doubled. The margin at ss_cold with the bench's 5 uA bias is 69 mV, 63 to 86 mV over eight mismatch samples, but at ref_core's own 5.67 uA it is 40 mV. Lower folding nodes cost output loop margin at ff_cold, and three sizes were run: XMNC 1.2/4.5 (73 mV, 57.9 deg), 3/16 (47 mV, 60.16 deg) and 2.9/16 (40 mV, 60.51 deg, kept), out_amp_loop at ss_cold with 5.67 uA and at ff_cold. The 0.15 um clamps had also put 1.03 mV of systematic offset on OUT at ff, 1.62 V, 125 C. With L = 1 it reads -0.06 mV.
+
 ## Ladder and trim string
 
 The plan asked for 64 geometric taps built from one short device, which cannot both hold. The taps are evenly spaced instead, one unit per step, so every section is the same device and the gain's temperature coefficient does not depend on the trim code. The gain steps then run from 0.41% at code 0 to 0.56% at code 63 (mean 0.48%), inside the trim procedure's window of 0.3% to 0.7%.
@@ -137,6 +175,26 @@ In counting order, a staircase reading just after a carry through five bits (cod
 With the ladder_driver's controlled gate edges in place, 2 ns input edges were no longer the fastest choice. A tt staircase of the whole DAC with the extracted ladder took 51,764 transient Newton iterations with 2 ns edges, 39,142 with 10 ns and 33,416 with 30 ns. At ff_cold the same runs took 83,992, 70,488 and 121,480. The linearity staircase now uses 10 ns edges, and its readings moved by at most 30 uV at tt and 21 uV at ff_cold (ngspice on copies of the decks that signoff sim wrote, commit 89724e9 with the extracted ladder). A larger maximum time step (0.5 us) saved only 4% of the time points and moved single readings by up to 255 uV, so it was not taken. The trim staircase keeps 2 ns edges.
 
 KLU is the matrix solver of every bench (the `options` of signoff/toprung.toml). The function bench at ss_cold read the same error with and without it, 0.0081449 LSB, and no bench runs .noise, where KLU fails.
+
+## Run time
+
+The sign-off must fit 200 CPU minutes, and linearity's 150 runs took 216 of them. These changes were measured on copies of single decks (ngspice alone, no mismatch):
+
+- The trim search reads its eight points from one transient that is stopped at each reading and resumed with the next trial code, in place of eight gmin-stepped operating points. A linearity run at tt took 42,700 Newton iterations against 48,800 and read the same trim code at every corner.
+- `abstol = 1e-10` in the staircases and `noopiter` everywhere cut a linearity run at ff_cold from 71,700 to 45,900 iterations, 108 to 80 s of CPU side by side. The readings moved by at most 0.004 LSB at ff_cold but by up to 0.054 LSB at ss_hot, where the readings were not yet settled (see below).
+- Device bypass (`option bypass=1` before the staircase) took ff_cold from 72 to 47 s, but moved readings by up to 0.027 LSB and DNL from 0.022 to 0.057 LSB, and in operating points it made the trim search end at code 63. It was not taken.
+- A 0.4 us maximum time step saved 3% of the iterations and moved readings by 0.023 LSB. It was not taken.
+
+Several failures were met on the way:
+
+- A bench analysis after a transient that was left stopped failed with "Too many iterations without convergence" at its first time point. The trim search now clears its stops and lets its transient run to its end.
+- The trim transient runs while the code sources of the staircase benches would already step. A multiplexer of B sources in place of the series forcing sources hung the start-up bench's supply ramp for over 2.5 minutes. The staircase benches now store their PWL vectors, set them to 0 around the search (benches/codes_held.inc and benches/codes_released.inc) and restore them. Written as a foreach loop over `@vp$bit[pwl]`, ngspice 45 crashed, so the lines are unrolled.
+- The first version kept each reading in a variable, which keeps six digits. At ss_cold code 44 read 1.1953120 V against the target 1.1953125 V, the comparison went the wrong way, and the stability bench stopped with a trim error. Readings are now vectors. A reading at the end of a 1 us segment is still up to 25 uV from its settled value and depends on the code before it, so where the bracketing pair disagrees with the search the pair moves one code and is read again.
+- Behind the hold the output settles later, and a linearity reading 0.5 us after a step of bit 7 was 0.087 LSB from its settled value at tt (DNL 0.085 against 0.008 LSB with 1 us for every code). Steps that move bit 3 or higher now dwell 1 us, which reads within 0.004 LSB of the 1 us run.
+
+## Operating points at ss_cold
+
+At ss_cold most operating points of the AC and DC benches still fail gmin and source stepping and end in ngspice's transient fallback (psrr 1 of 1 ac analyses, drift 10 of 32 operating points, stability 22 of 36 ac analyses, step G of the fifth round). The stall needs ref_core's bias loop and out_amp together, and the cure was not found. psrr, drift and stability therefore record every operating point they solve (each switch gate from its driver's output device, VREF and OUT) and their post script fails the run unless every gate is within 50 mV of a rail, VREF lies between 0.3 and 0.9 V and OUT is within 60 mV of its code. A first window of 0.45 to 0.75 V stopped the drift bench of the planted fault ref_core_stack_device_doubled, whose VREF read 0.755 V at forced trim code 63, so the fault gave no figure and was not counted as caught (whole run of step K of the fifth round). The window now only tells a working reference from its zero-current state.
 
 ## Mismatch
 
@@ -168,3 +226,5 @@ The first circuit fault planted for the model, trim_tap_on_wrong_node, wires the
 The trim bench now treats a refusal as a result. It prints trim_accepted = 0 and the reason, no full-scale error, and exits with 0, and the fault is meant to fail the new row trim_accepted. A first version printed trim_accepted alone on a refusal. In two mismatch samples of a patched copy at tt, signoff then called the row not measured, because a count that every sample repeats shows no mismatch acting. The bench now prints the two ends of its sweep beside the count. On a patched copy of commit 48142b5 (trim, signoff sim at tt, not a whole run) it refused the part at 2.481% without mismatch and at 2.462% and 2.484% in two samples, and the row read missed with 0 in both samples. In the whole run of commit 9b60603 the sign-off caught the fault, with trim_accepted at 0 in all 50 samples of its five corners.
 
 A second fault, ref_core_stack_device_doubled, draws XMB1 of ref_core 120 um wide, its width per finger taken for the total. On a patched copy of commit ddf3554 VCORE reads 0.2444 V against 0.2236 V at tt (ref_core_dc), the model bench reads a VREF temperature slope of 2.17e-4 /C against -2.5e-5 /C and trims to code 17 instead of 36, and fs_drift reads 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot against its limit of 2% (drift, signoff sim). A narrower change of XMB1 (90 um) gave only 1.70% of VCORE drift, and a pair ratio of 16 took ff_hot out of the trim range.
+
+The model bench used to trim the model by its own search and the transistors by theirs, and compare the two full scales. A gain error of the model was then trimmed away with it: with the fitted VCORE scaled by 1.02 the agreement read 0.062%, and errors from about -13% to +17% passed. The bench now trims the transistors, reads the model at the transistors' trim code, and prints the model's own code beside it. With the same 1.02 scaling planted on a copy of step A of the fifth round, the bench at tt read 2.0046% (model trim code 32, transistors 36), and without it 0.0045%.

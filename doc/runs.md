@@ -1,5 +1,73 @@
 # Runs
 
+## Fifth round
+
+This round added the input hold (deglitch), the Miller-node clamp and lower folding nodes of out_amp, long channels on the logic that stays powered in power-down, a 5 ns start delay in ladder_driver, the carries in the function run, the steps out of code 0 in the linearity run, state records of the AC and DC operating points, and the trim search read from one transient.
+
+### Steps of this round
+
+This round's work was committed in steps in a session whose commits did not land when it ended; all of it landed together in commit f6b4e31. The runs of this round name the step they were made on, here and in the other documents:
+
+- step A: the trim search read from one transient, abstol 1e-10 with noopiter, the carries in the function run and the steps out of code 0 in the linearity run, before the input hold;
+- step B: the first input hold;
+- step C: the deglitch cell with its 255 kOhm, 0.2 pF timer, run alone;
+- step D: the softer hold behind ladder_driver's 5 ns start delay, and 1 us dwell after steps of bit 3 and up;
+- step E: the hold's stack devices at 1/0.5;
+- step F: the deglitch_carry and driver_timing benches;
+- step G: the state records of the AC and DC operating points;
+- step H: long channels on the logic that stays powered in power-down;
+- step I: out_amp's clamps lengthened;
+- step J: out_amp's Miller-node clamp and lower folding nodes;
+- step K: all of the above, the first whole run;
+- step L: the mends of that whole run (design targets as stretch rows with goals, the 0.3 to 0.9 V VREF window), which is the circuit and benches of commit f6b4e31.
+
+### Whole runs
+
+`.ci/run` was started at 09:22 UTC on a fresh clone of the commit of step K of the fifth round with an empty HOME, on this project's 8-core machine, with nothing else of this project's running beyond light document edits. It took 72 minutes wall (4,337 s) and 509 CPU minutes (505 user, 4 system) and exited with 2. The tests passed (303) and `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS (worst DNL 0.153 LSB of the extracted ladder, tt sample 9). `signoff run signoff/toprung.toml` passed all 16 rows of the spec group in 3,711 s, but ended with SIGNOFF FAIL for two reasons, both mended in step L of the fifth round:
+
+- The goals check stopped with an error on every goal, because the goals named bench figures (function.glitch_peak_lsb and others), while a goal bounds only a figure of a row (spec.ROW). Each design target is now a stretch row with its goal.
+- The planted fault ref_core_stack_device_doubled was not counted as caught. Its drift runs stopped in the new state check, because VREF at forced trim code 63 read 0.755 V, above the first window of 0.45 to 0.75 V, so fs_drift had no value. The window is now 0.3 to 0.9 V, which only tells a working reference from its zero-current state. The faults ref_amp_without_zero_resistor and trim_tap_on_wrong_node were caught.
+
+The figures of this run are the ones quoted in README.md, doc/design_review.rst and signoff/pending. The time of its spec group's runs, from their folders (first to last file written), 8 runs sharing 8 cores:
+
+| Bench | Runs | Median run (s) | Longest run (s) | Time of all runs (min) |
+|---|---|---|---|---|
+| linearity | 150 | 148 | 264 | 400 |
+| trim | 50 | 27 | 47 | 23 |
+| stability | 5 | 119 | 407 | 14 |
+| drift | 3 | 100 | 193 | 6 |
+| settling | 5 | 76 | 88 | 6 |
+| function | 5 | 55 | 72 | 5 |
+| startup | 5 | 51 | 77 | 5 |
+| model | 5 | 38 | 46 | 3 |
+| psrr | 5 | 10 | 19 | 1 |
+| power | 1 | 13 | 13 | 0 |
+
+The faults group took 466 s wall. The run is 2.5 times over the 200 CPU minutes and 2.4 times over the 30 minutes of the architecture, and stays in signoff/pending as run_time. Linearity is four fifths of it, and the input hold about doubled each linearity run (single runs below). The trim search of the benches chose the trim bench's code in all 50 mismatch draws that the two benches share (samples 1 to 10 at each corner), so the quick search lands on the procedure's codes.
+
+### Single runs
+
+Single bench runs with `signoff sim`, no mismatch, the extracted ladder, CPU seconds of the whole command, beside up to seven other simulations, so a figure can be a third higher than the same run alone:
+
+| Bench | Corner | Commit or step | CPU (s) | Note |
+|---|---|---|---|---|
+| linearity | tt | 077be2e | 55 | before this round, alone |
+| linearity | tt | step A | 53 | trim search from one transient, abstol 1e-10, steps out of code 0 |
+| linearity | ss_cold, ss_hot, ff_hot, ff_cold | step A | 55, 51, 54, 72 | |
+| linearity | tt | step B | 139 | with the first input hold |
+| linearity | tt | step D | 119 | softer hold behind the driver start delay, 1 us dwell after steps of bit 3 and up |
+| function | tt, ff_hot | step A, step D | 26, 36 | carries added; the second with the hold |
+| stability | tt | step A, step D | 47, 100 | the second with the hold and the state record |
+| stability | ss_cold | step G | 382 | 22 of 36 operating points through the transient fallback |
+| drift | ss_cold | step G | 207 | 10 of 32 operating points through the transient fallback |
+| psrr | tt, ss_cold | step A, step G | 11, 32 | |
+| settling | tt | step A | 38 | |
+| startup | ff_hot | step D | 40 | |
+| trim | tt | step A | 17 | |
+| model | tt | step A | 40 | |
+
+ngspice's own counters on copies of the linearity decks (ngspice alone, rusage) give the Newton iterations behind these times. At tt the trim search from one transient took a run from 48,800 to 42,700 iterations. At ff_cold abstol 1e-10 with noopiter took it from 71,700 to 45,900. The first input hold took tt to 73,300, because its edge detectors switched within 0.25 ns of each code edge; with the softer detectors behind the driver start delay tt took 65,900 and ff_cold 113,600 against 285,200 (doc/design-notes.md, Run time).
+
 ## Fourth round
 
 This round built the records through the model, let the trim bench report a refused part as a figure, and raised the source limit of the out_amp pull-up after the records found a mismatch draw that could not carry the model bench's probe current.
