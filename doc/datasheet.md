@@ -103,29 +103,71 @@ A: `signoff run signoff/toprung.toml` (PASS), every bench, at tt, ss_cold, ss_ho
 
 ## Production trim
 
-The gain of the reference buffer is set by T[5:0], so a single trim at 27 C takes out the spread of the reference and the output offset. The trim testbench at tt (`signoff sim` on the extracted ladder, no mismatch, commit 48142b5) reads FS from 1.022 V at trim code 0 to 1.382 V at code 63. On the ladder schematic (commit 037fdcb) the steps were 0.415% to 0.558%, rising with the code because the taps of the trim string are evenly spaced. Trim every part once on the tester at 1.8 V and 27 C, as follows.
+Every part is trimmed once on the tester, at 27 C and 1.8 V in the 1.2 V range (G = 0). Two trims are set in turn. The offset trim O[4:0] shifts OUT at every code, and the gain trim T[5:0] sets the gain of the reference buffer. The offset is trimmed first, because a pure gain change leaves the intercept at code 0 where the offset trim put it, whereas an offset change moves the reading at code 255.
 
-1. Hold PD at 0 and the code at 255.
+| Trim | Codes | Untrimmed code | Step | Step accepted by the trim |
+|---|---|---|---|---|
+| O[4:0], offset | 0 to 31, offset binary, OUT rises with the code | 16, which adds nothing | about 1.8 mV at OUT | 0.9 to 2.7 mV |
+| T[5:0], gain | 0 to 63, gain rises with the code | 32 | 0.415% to 0.558% of FS | 0.3% to 0.7% of FS |
+
+The gain step comes from the trim testbench on the ladder schematic (commit 037fdcb), and it rises with the code because the taps of the trim string are evenly spaced. The same testbench at tt on the extracted ladder (`signoff sim`, no mismatch, commit 48142b5) reads FS from 1.022 V at trim code 0 to 1.382 V at code 63. The offset trim and the range input are not yet part of the transistor-level circuit, so the offset step in the table is the design value and has not been simulated. The testbenches behind the electrical characteristics trim the gain alone, with steps 4 to 7 of the gain sweep below.
+
+### Offset sweep
+
+1. Hold PD at 0, G at 0 and T[5:0] at 32.
+2. At every offset code from 0 to 31, read OUT at code 16 (V16) and at code 255 (V255). The rule needs all 32 pairs.
+3. Compute the intercept at code 0 of the line through the two readings, I = (255 V16 - 16 V255) / 239.
+4. Check every step between neighbouring offset codes. Each must move I, V16 and V255 by 0.9 to 2.7 mV, or the part fails.
+5. Find two neighbouring offset codes whose intercepts bracket +2.34375 mV (+0.5 LSB), and keep the code whose intercept is nearer. On an exact tie keep the lower code.
+
+The offset is judged on the intercept of a line rather than on a single reading, so that the untrimmed gain does not bias it. Code 0 is not read, and the target is slightly positive, because a negative residual offset holds OUT on VSS at code 0 and keeps the output buffer in saturation after it.
+
+### Gain sweep
+
+1. Apply the chosen offset code and hold the code at 255.
 2. Read OUT at every trim code from 0 to 63. The rule needs all 64 readings.
-3. Compute FS = 256 V(255) / 255 for each reading.
-4. Ignore the reading of the first trim code whose V(255) lies within 0.25 V of VDD (1.55 V at 1.8 V), and every reading above it, because the output buffer clips there.
-5. Check every step between neighbouring remaining readings. Each must raise FS by 0.3% to 0.7%, or the part fails.
-6. Find two neighbouring remaining readings whose FS brackets 1.200 V, and keep the trim code whose FS is nearer to 1.200 V. On an exact tie keep the lower code.
-7. Program that code into the trim source of T[5:0].
+3. Check that the reading at trim code 32 agrees within 0.5 mV with V255 of the offset sweep at the chosen offset code. Otherwise the gain sweep was read at the wrong code or offset, and the part fails.
+4. Compute FS = 256 V(255) / 255 for each reading.
+5. Ignore the reading of the first trim code whose V(255) lies within 0.25 V of VDD (1.55 V at 1.8 V), and every reading above it, because the output buffer clips there.
+6. Check every step between neighbouring remaining readings. Each must raise FS by 0.3% to 0.7%, or the part fails.
+7. Find two neighbouring remaining readings whose FS brackets 1.200 V, and keep the trim code whose FS is nearer to 1.200 V. On an exact tie keep the lower code.
+8. Program both codes into the trim sources of O[4:0] and T[5:0].
 
-A part fails trim with a reason when a reading is missing or not a number, when fewer than two readings remain below the clip level, when a step lies outside 0.3% to 0.7%, or when no two neighbouring readings bracket 1.200 V. Together these checks reject a repeated reading, a sweep read at another code, and a trim input that does not reach the macro.
+### Failures
 
-The module toprung/trim.py implements this rule, and its tests hold known answers, ties broken both ways and garbled readings that must fail. You can call it from a tester script:
+A part that fails trim is rejected with a reason. The checks and what they reject are listed below.
+
+| Check | The part fails when | Rejects |
+|---|---|---|
+| Readings | a reading is missing or is not a finite number | an incomplete or garbled sweep |
+| Offset steps | a step of I, V16 or V255 lies outside 0.9 to 2.7 mV | a stale or repeated reading, an offset bit that is stuck or does not reach the macro, two swapped offset bits |
+| Offset range | no two neighbouring offset codes bracket +2.34375 mV | an offset beyond the reach of O[4:0] |
+| Sweep agreement | the gain sweep at trim code 32 and the offset sweep at the chosen code differ by more than 0.5 mV | a gain sweep read at another code (254 or 128, for example) or at another offset code |
+| Clip level | fewer than two gain readings lie below the clip level | a part whose output clips |
+| Gain steps | a step lies outside 0.3% to 0.7% of FS | a repeated reading, a trim input that does not reach the macro |
+| Gain range | no two neighbouring readings bracket 1.200 V | a gain beyond the reach of T[5:0], a sweep read from another node |
+
+When an offset step fails, the reason also names the offset bit at fault if the readings show it. The change of I when a single bit is set, averaged over the 16 pairs of codes that differ in that bit alone, is below 0.45 mV for a stuck bit, negative for an inverted one, and out of binary order for swapped bits.
+
+The module toprung/trim.py implements these rules, and its tests hold known answers, ties broken both ways and garbled readings that must fail. You can call it from a tester script, where `read_out` and `program` stand for your tester's own calls:
 
 ```python
 from toprung import trim
 
-readings = {code: read_out_at_code_255(code) for code in range(64)}
-choice = trim.choose(readings, vdd=1.8)   # raises trim.TrimError with the reason when the part fails
-program_trim(choice.code)
+# offset sweep at gain code 32
+offset_readings = {offset: (read_out(code=16, offset=offset, gain=32), read_out(code=255, offset=offset, gain=32))
+                   for offset in range(trim.OFFSET_CODES)}
+offset = trim.choose_offset(offset_readings)
+
+# gain sweep at the chosen offset code
+gain_readings = {gain: read_out(code=255, offset=offset.code, gain=gain) for gain in range(trim.CODES)}
+
+# raises trim.TrimError with the reason when the part fails
+result = trim.two_point(offset_readings, gain_readings, vdd=1.8)
+program(offset=result.offset.code, gain=result.gain.code)
 ```
 
-Note that the trim takes the error of your tester's reading into FS one for one, so the tester must resolve OUT to well below one trim step (about 6 mV at 1.2 V).
+Note that the trim takes the error of your tester's reading one for one into FS, and the error of V16 255/239 times into the intercept, so the tester must resolve OUT to well below the smallest offset step (0.9 mV). Its readings must also repeat to within 0.5 mV between the two sweeps.
 
 ## Yield over mismatch (model)
 
