@@ -17,7 +17,7 @@ XDRV6 vdd 0 d6 gr6 gg6 ladder_driver
 XDRV7 vdd 0 d7 gr7 gg7 ladder_driver
 XDRV8 vdd 0 0 gr8 gg8 ladder_driver
 XLADDER 0 vref gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 gr8 gg0 gg1 gg2 gg3 gg4 gg5 gg6 gg7 gg8 lad r2r_ladder
-XGAIN lad inp out fb 0 out_gain
+XGAIN vdd 0 0 lad inp out fb out_gain
 RD0 d0p d0 1k
 RD1 d1p d1 1k
 RD2 d2p d2 1k

@@ -14,8 +14,9 @@ IBIAS IB VSS DC 5u PWL(0 5u 6u 5u 6.001u 0)
 VLAD LADSRC VSS DC 0 PWL(0 0 2u 0 2.001u 0.59766 3.5u 0.59766 3.501u 0 5u 0 5.001u 0.3)
 XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 
-* dividers, INP = LAD / 3 and FB = OUT / 6
-XGAIN LAD INP OUT FB VSS out_gain
+* dividers, INP = LAD / 3 (G = 0) or LAD / 6 (G = 1) and FB = OUT / 6
+VG G VSS DC 0
+XGAIN VDD VSS G LAD INP OUT FB out_gain
 
 * amplifier with the loop broken at its output, where all feedback crosses
 XAMP VDD VSS PD IB INP FB OUTA out_amp
@@ -82,12 +83,23 @@ echo "tail_headroom_mv = $&mv"
 let mv = 1000 * ($vddop - $out255 - abs($pullsat))
 echo "pullup_margin_mv = $&mv"
 
-* loop gain at ladder codes 0, 8, 85 and 255
+* loop gain at ladder codes 0, 8, 85 and 255 with G = 0, then 0, 8 and 255 with G = 1
 * Middlebrook's series voltage and shunt current injections are combined, because the
 * amplifier's output impedance is not small against the load near crossover.
+let logic = @vdd[dc]
+set gates = ( 0 0 0 0 "$&logic" "$&logic" "$&logic" )
+set ranges = ( g0 g0 g0 g0 g1 g1 g1 )
+set codes = ( 0 8 85 255 0 8 255 )
+set ladders = ( 0 0.0187500 0.1992188 0.5976563 0 0.0187500 0.5976563 )
 set pmmin = 180
 set fcmin = 1e12
-foreach lad 0 0.0187500 0.1992188 0.5976563
+set pmmin1 = 180
+set fcmin1 = 1e12
+set index = 1
+foreach code $codes
+  set range = $ranges[$index]
+  set lad = $ladders[$index]
+  alter vg dc = $gates[$index]
   alter vlad dc = $lad
   alter vinj ac = 1
   ac dec 40 1k 1g
@@ -107,24 +119,40 @@ foreach lad 0 0.0187500 0.1992188 0.5976563
   * skip a code whose output sits on the rail, where the loop gain never reaches 1
   meas ac peakdb max loopdb
   if peakdb < 0
-    echo "loop at ladder $lad V: loop gain below 1 at every frequency, output on the rail"
+    echo "loop at ladder $lad V, $range: loop gain below 1 at every frequency, output on the rail"
   else
     meas ac fcross when loopdb=0 fall=1
     meas ac phcross find loopph at=fcross
     let pm = 180 + phcross
     let fmhz = fcross / 1e6
-    echo "loop at ladder $lad V: crossover $&fmhz MHz, margin $&pm deg"
-    if pm < $pmmin
-      set pmmin = "$&pm"
-    end
-    if fmhz < $fcmin and $lad > 0
-      set fcmin = "$&fmhz"
+    echo "loop at ladder $lad V, $range: crossover $&fmhz MHz, margin $&pm deg"
+    echo "pm_{$range}_code{$code}_deg = $&pm"
+
+    * crossover over codes 8 to 255, since at code 0 the output rests near the rail
+    if $index <= 4
+      if pm < $pmmin
+        set pmmin = "$&pm"
+      end
+      if fmhz < $fcmin and $lad > 0
+        set fcmin = "$&fmhz"
+      end
+    else
+      if pm < $pmmin1
+        set pmmin1 = "$&pm"
+      end
+      if fmhz < $fcmin1 and $lad > 0
+        set fcmin1 = "$&fmhz"
+      end
     end
   end
+  let next = $index + 1
+  set index = "$&next"
 end
+alter vg dc = 0
 echo "pm_deg = $pmmin"
-* crossover over codes 8 to 255, since at code 0 the output rests near the rail
 echo "crossover_mhz = $fcmin"
+echo "pm_g1_deg = $pmmin1"
+echo "crossover_g1_mhz = $fcmin1"
 
 * steps 0 to 255 and back, then code 128 and power-down
 tran 0.5n 9u

@@ -19,7 +19,7 @@ XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 VRES INP TAPPED DC 0
 
 * buffer with its dividers and the rated load
-XGAIN LAD TAPPED OUT FB VSS out_gain
+XGAIN VDD VSS VSS LAD TAPPED OUT FB out_gain
 XAMP VDD VSS PD IB INP FB OUT out_amp
 RLOAD OUT VSS 10k
 CLOAD OUT VSS 10p

@@ -14,7 +14,7 @@ VLAD LADSRC VSS PWL(0 0.01875 2u 0.01875 2.001u 0.59766 3.5u 0.59766 3.501u 0.01
 XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 
 * buffer with its dividers and the rated load
-XGAIN LAD INP OUT FB VSS out_gain
+XGAIN VDD VSS VSS LAD INP OUT FB out_gain
 XAMP VDD VSS PD IB INP FB OUT out_amp
 RLOAD OUT VSS 10k
 CLOAD OUT VSS 10p

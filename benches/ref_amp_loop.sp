@@ -43,7 +43,7 @@ XDRV6 vdd 0 d6 gr6 gg6 ladder_driver
 XDRV7 vdd 0 d7 gr7 gg7 ladder_driver
 XDRV8 vdd 0 0 gr8 gg8 ladder_driver
 XLADDER 0 vref gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 gr8 gg0 gg1 gg2 gg3 gg4 gg5 gg6 gg7 gg8 lad r2r_ladder
-XGAIN lad gain_inp 0 0 0 out_gain
+XGAIN vdd 0 0 lad gain_inp 0 0 out_gain
 CVREF vref 0 200f
 Vd0 d0 0 pwl(0 {vdd*(floor(code/1)-2*floor(code/2))} 20n {vdd*(floor(code/1)-2*floor(code/2))} 20.1n {vdd*(floor(code2/1)-2*floor(code2/2))})
 Vd1 d1 0 pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} 20n {vdd*(floor(code/2)-2*floor(code/4))} 20.1n {vdd*(floor(code2/2)-2*floor(code2/4))})
