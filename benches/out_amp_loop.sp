@@ -17,8 +17,8 @@ XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 * dividers, INP = LAD / 3 and FB = OUT / 6
 XGAIN LAD INP OUT FB VSS out_gain
 
-* amplifier with the loop broken at its output, where all feedback crosses
-XAMP VDD VSS PD IB INP FB OUTA out_amp
+* amplifier with the loop broken at its output, where all feedback crosses, offset trim at code 16
+XAMP VDD VSS PD IB INP FB OUTA VSS VSS VSS VSS VDD out_amp
 VINJ OUT OUTA DC 0 AC 0
 IINJ VSS OUT DC 0 AC 0
 

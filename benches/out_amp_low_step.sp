@@ -18,9 +18,9 @@ XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 * residual offset, an ideal source in series with the input
 VRES INP TAPPED DC 0
 
-* buffer with its dividers and the rated load
+* buffer with its dividers and the rated load, offset trim at code 16
 XGAIN LAD TAPPED OUT FB VSS out_gain
-XAMP VDD VSS PD IB INP FB OUT out_amp
+XAMP VDD VSS PD IB INP FB OUT VSS VSS VSS VSS VDD out_amp
 RLOAD OUT VSS 10k
 CLOAD OUT VSS 10p
 

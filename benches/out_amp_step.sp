@@ -13,9 +13,9 @@ VLAD LADSRC VSS PWL(0 0.01875 2u 0.01875 2.001u 0.59766 3.5u 0.59766 3.501u 0.01
 + 5u 0.01875 5.001u 0 7u 0 7.001u 0.59766 8.5u 0.59766 8.501u 0)
 XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 
-* buffer with its dividers and the rated load
+* buffer with its dividers and the rated load, offset trim at code 16
 XGAIN LAD INP OUT FB VSS out_gain
-XAMP VDD VSS PD IB INP FB OUT out_amp
+XAMP VDD VSS PD IB INP FB OUT VSS VSS VSS VSS VDD out_amp
 RLOAD OUT VSS 10k
 CLOAD OUT VSS 10p
 

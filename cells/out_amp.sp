@@ -1,5 +1,5 @@
 * output buffer op-amp
-.subckt out_amp VDD VSS PD IB INP INN OUT
+.subckt out_amp VDD VSS PD IB INP INN OUT O0 O1 O2 O3 O4
 
 * power-down inverter
 * L 1 on both devices, because an off 0.15 um pfet leaks about 145 nA at ff, 1.98 V, 125 C
@@ -29,11 +29,133 @@ XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.7 
 XM1 F1 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=24.4 as=24.4 pd=196 ps=196
 XM2 F2 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=24.4 as=24.4 pd=196 ps=196
 
+* offset trim pair
+* A second pair at the main pair's current density and a fifth of its tail works on the same folding
+* nodes, so a voltage between AUXP and AUXN moves the input offset by a fifth of it whatever gm/ID the
+* pairs share at the corner. AUXP acts as INP, so OUT rises with it.
+XMTA TA IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ copy of XMB0, IB
+XMA1 F1 AUXN TA TA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 7.8e-8 A/um, as XM1
+XMA2 F2 AUXP TA TA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* trim current units
+* The units copy IB / 64 each. Every bit steers its units to AUXP when set and to AUXN when clear,
+* and one more unit always goes to AUXN, so code 16 puts equal current into both resistors.
+* A code step moves AUXP - AUXN by two units into one resistor, 1.2 mV at tt and 1.47 mV at OUT.
+XMTN TG NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of XMNB, IB / 8
+* The units are repeated instances rather than fingers, because the kit's model takes its VTH shift
+* from the whole width and a 16-finger device then carried 2.7 % more than 16 units at ss_cold.
+* At 1/16 a unit's current varies by 1.3 % sigma at tt against 2.3 % at 1/8, with VSG 1.26 V at ss_cold,
+* which leaves XMTN 0.36 V (scripts/sweep_offset_trim.py).
+XMTG0 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG1 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG2 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG3 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG4 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG5 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG6 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG7 TG TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU0_0 U0 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU1_0 U1 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU1_1 U1 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2_0 U2 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2_1 U2 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2_2 U2 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2_3 U2 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_0 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_1 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_2 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_3 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_4 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_5 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_6 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_7 U3 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_0 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_1 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_2 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_3 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_4 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_5 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_6 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_7 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_8 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_9 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_10 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_11 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_12 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_13 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_14 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_15 U4 TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX UX TG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering switches
+* 6.2e-7 A/um on the MSB at L 0.5 keeps VSG at 1.17 V at ss_cold, which leaves its unit 0.43 V (tables/mos.csv)
+XMWP0 AUXP OB0 U0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWN0 AUXN OT0 U0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWP1 AUXP OB1 U1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWN1 AUXN OT1 U1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWP2 AUXP OB2 U2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWN2 AUXN OT2 U2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWP3 AUXP OB3 U3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWN3 AUXN OT3 U3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWP4 AUXP OB4 U4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWN4 AUXN OT4 U4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWX AUXN VSS UX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, so XMUX sees the drain voltage of the others
+
+* trim resistors
+* Nine short segments a side. The kit's model gives the contact head no temperature coefficient,
+* so with the head near 45 % of each segment the step moves by at most 6 % from 27 C to -40 or
+* 125 C, against 8 % with one long resistor (scripts/sweep_offset_trim.py, out_amp_offset).
+XRP0 AUXP RP1 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP1 RP1 RP2 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP2 RP2 RP3 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP3 RP3 RP4 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP4 RP4 RP5 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP5 RP5 RP6 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP6 RP6 RP7 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP7 RP7 RP8 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRP8 RP8 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN0 AUXN RN1 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN1 RN1 RN2 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN2 RN2 RN3 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN3 RN3 RN4 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN4 RN4 RN5 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN5 RN5 RN6 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN6 RN6 RN7 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN7 RN7 RN8 VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+XRN8 RN8 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=0.8
+CAUXP AUXP VSS 5f $ wire estimate
+CAUXN AUXN VSS 5f $ wire estimate
+CTG TG VSS 5f $ wire estimate
+
+* trim bit buffers
+* These stay powered in power-down. The pfets are 0.5 um long and the nfets 0.18 um, which leak
+* 0.016 and 0.028 nA/um at ff_hot against 206 and 0.22 nA/um at 0.15 um (tables/leakage.csv).
+XBP0 OB0 O0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN0 OB0 O0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCP0 OT0 OB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCN0 OT0 OB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP1 OB1 O1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN1 OB1 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCP1 OT1 OB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCN1 OT1 OB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP2 OB2 O2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN2 OB2 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCP2 OT2 OB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCN2 OT2 OB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP3 OB3 O3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN3 OB3 O3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCP3 OT3 OB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCN3 OT3 OB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP4 OB4 O4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN4 OB4 O4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCP4 OT4 OB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCN4 OT4 OB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * folding sinks and cascodes
-* Each sink is 10 x the NB diode and carries the whole tail current. At L 8 its gm/ID falls from 16 to 12,
-* so a sink's mismatch reaches the input scaled by 1.65 instead of 2.25 (tables/mos.csv).
-XMS1 F1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=103 ps=103
-XMS2 F2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=103 ps=103
+* Each sink is 11 x the NB diode and carries the whole tail current of both pairs. At L 8 its gm/ID falls
+* from 16 to 12, so a sink's mismatch reaches the input scaled by 1.65 instead of 2.25 (tables/mos.csv).
+XMS1 F1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=88 l=8 nf=11 ad=16 as=16 pd=113 ps=113
+XMS2 F2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=88 l=8 nf=11 ad=16 as=16 pd=113 ps=113
 * L 1 to hold down the offset from the drain swing at X
 XMC1 D1 VBC F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMC2 X VBC F2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -94,6 +216,7 @@ XMNF VDD Q X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 * power-down switches
 * The pfet clamps are 1 um long, because at 0.15 um they leak 30 to 55 nA into D1, Z and IB while running.
 XMSB IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST TG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD D1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSZ Z PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
