@@ -18,8 +18,8 @@ XRLAD LADSRC LAD VSS sky130_fd_pr__res_high_po w=5.73 l=175
 VG G VSS DC 0
 XGAIN VDD VSS G LAD INP OUT FB out_gain
 
-* amplifier with the loop broken at its output, where all feedback crosses
-XAMP VDD VSS PD IB INP FB OUTA out_amp
+* amplifier with the loop broken at its output, where all feedback crosses, offset trim at code 16
+XAMP VDD VSS PD IB INP FB OUTA VSS VSS VSS VSS VDD out_amp
 VINJ OUT OUTA DC 0 AC 0
 IINJ VSS OUT DC 0 AC 0
 
