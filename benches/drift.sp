@@ -3,7 +3,7 @@
 .include ../cells/toprung_dac.sp
 .include dut.inc
 .include code_dc.inc
-XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac
+XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 g pd out toprung_dac
 VRAMP vramp 0 0
 VPD pds 0 0
 

@@ -35,6 +35,22 @@ RT3 t3s t3 1k
 RT4 t4s t4 1k
 RT5 t5s t5 1k
 
+* offset trim inputs, set by the trim search; code 16 adds nothing
+VO0 o0s 0 0
+VO1 o1s 0 0
+VO2 o2s 0 0
+VO3 o3s 0 0
+VO4 o4s 0 {vdd}
+RO0 o0s o0 1k
+RO1 o1s o1 1k
+RO2 o2s o2 1k
+RO3 o3s o3 1k
+RO4 o4s o4 1k
+
+* range input, 0 for the 1.2 V range; a bench steps it by altering the PWL
+VG gs 0 pwl(0 0)
+RG gs g 1k
+
 * power-down input; the bench drives pds
 RPD pds pd 1k
 

@@ -26,7 +26,7 @@ BO3 O3 VSS V = vdd * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 1
 BO4 O4 VSS V = vdd * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 
 * buffer with its dividers and the rated load
-XGAIN LAD INP OUT FB VSS out_gain
+XGAIN VDD VSS VSS LAD INP OUT FB out_gain
 XAMP VDD VSS PD IB INP FB OUT O0 O1 O2 O3 O4 out_amp
 RLOAD OUT VSS 10k
 CLOAD OUT VSS 10p

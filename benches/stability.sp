@@ -18,9 +18,9 @@ XDRV6 vdd 0 d6 gr6 gg6 ladder_driver
 XDRV7 vdd 0 d7 gr7 gg7 ladder_driver
 XDRV8 vdd 0 0 gr8 gg8 ladder_driver
 XLADDER 0 vref gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 gr8 gg0 gg1 gg2 gg3 gg4 gg5 gg6 gg7 gg8 lad r2r_ladder
-XGAIN lad tapped out fb 0 out_gain
+XGAIN vdd 0 g lad tapped out fb out_gain
 XHOLD vdd 0 pd d0 d1 d2 d3 d4 d5 d6 d7 tapped inp deglitch
-XOUTAMP vdd 0 pd ibout inp fb oa_out out_amp
+XOUTAMP vdd 0 pd ibout inp fb oa_out o0 o1 o2 o3 o4 out_amp
 CVCORE vcore 0 50f
 CIBREF ibref 0 50f
 CIBOUT ibout 0 100f
@@ -129,6 +129,55 @@ foreach trim 0 31 63
       end
     end
   end
+end
+
+* the output loop in the 0.6 V range at the trimmed codes and ladder codes 8 and 255
+alter @vg[pwl] = [ 0 $corner_vdd ]
+foreach bit 0 1 2 3 4 5
+  let level = $corner_vdd * (floor($trimmed / 2^$bit) - 2 * floor($trimmed / 2^($bit + 1)))
+  alter vt$bit dc = $&level
+end
+foreach code 8 255
+  alter vcode dc = $code
+  alter vinjo ac = 1
+  ac dec 20 100 1g
+  wrdata loop_outg1_c{$code}_v.txt v(oa_out) v(out)
+  alter vinjo ac = 0
+  alter iinjo ac = 1
+  ac dec 20 100 1g
+  let from_driver = -i(vinjo)
+  let into_load = from_driver + 1
+  wrdata loop_outg1_c{$code}_i.txt from_driver into_load
+  alter iinjo ac = 0
+  * record the operating point: every switch gate, VREF and OUT, read from their drivers
+  setplot new
+  let state_gr0 = @m.xdrv0.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg0 = @m.xdrv0.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr1 = @m.xdrv1.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg1 = @m.xdrv1.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr2 = @m.xdrv2.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg2 = @m.xdrv2.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr3 = @m.xdrv3.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg3 = @m.xdrv3.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr4 = @m.xdrv4.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg4 = @m.xdrv4.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr5 = @m.xdrv5.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg5 = @m.xdrv5.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr6 = @m.xdrv6.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg6 = @m.xdrv6.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr7 = @m.xdrv7.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg7 = @m.xdrv7.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gr8 = @m.xdrv8.xma7.msky130_fd_pr__nfet_01v8[vds]
+  let state_gg8 = @m.xdrv8.xmb7.msky130_fd_pr__nfet_01v8[vds]
+  let state_vref = @m.xrefamp.xm7.msky130_fd_pr__nfet_01v8[vds]
+  let state_out = @m.xoutamp.xmn6.msky130_fd_pr__nfet_01v8[vds]
+  * codes from 256 up mark the 0.6 V range in the record
+  let state_code = $code + 256
+  set appendwrite
+  set wr_singlescale
+  wrdata state.txt state_code state_vref state_out state_gr0 state_gg0 state_gr1 state_gg1 state_gr2 state_gg2 state_gr3 state_gg3 state_gr4 state_gg4 state_gr5 state_gg5 state_gr6 state_gg6 state_gr7 state_gg7 state_gr8 state_gg8
+  unset appendwrite
+  unset wr_singlescale
 end
 .endc
 .end

@@ -9,7 +9,7 @@
 .include deglitch.sp
 .include out_amp.sp
 
-.subckt toprung_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 PD OUT
+.subckt toprung_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 O0 O1 O2 O3 O4 G PD OUT
 XCORE VDD VSS PD VCORE IBREF IBOUT ref_core
 XREFAMP VDD VSS PD IBREF VCORE TAP VREF ref_amp
 XTRIM VDD VSS VREF TAP T0 T1 T2 T3 T4 T5 trim_string
@@ -26,9 +26,9 @@ XDRV7 VDD VSS D7 GR7 GG7 ladder_driver
 XDRV8 VDD VSS VSS GR8 GG8 ladder_driver
 XLADDER VSS VREF GR0 GR1 GR2 GR3 GR4 GR5 GR6 GR7 GR8 GG0 GG1 GG2 GG3 GG4 GG5 GG6 GG7 GG8 LAD r2r_ladder
 
-XGAIN LAD TAPPED OUT FB VSS out_gain
+XGAIN VDD VSS G LAD TAPPED OUT FB out_gain
 XHOLD VDD VSS PD D0 D1 D2 D3 D4 D5 D6 D7 TAPPED INP deglitch
-XOUTAMP VDD VSS PD IBOUT INP FB OUT out_amp
+XOUTAMP VDD VSS PD IBOUT INP FB OUT O0 O1 O2 O3 O4 out_amp
 
 * wire estimates between blocks
 CVCORE VCORE VSS 50f

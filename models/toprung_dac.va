@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module toprung_dac(VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4, T5, PD, OUT);
-    inout VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4, T5, PD, OUT;
-    electrical VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4, T5, PD, OUT;
+module toprung_dac(VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4, T5, O0, O1, O2, O3, O4, G, PD, OUT);
+    inout VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4, T5, O0, O1, O2, O3, O4, G, PD, OUT;
+    electrical VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4, T5, O0, O1, O2, O3, O4, G, PD, OUT;
     electrical settle, rate;
 
     // ladder output at LAD per volt of VREF for each code bit, and its output at code 0
@@ -44,6 +44,10 @@ module toprung_dac(VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4,
     (* type="instance" *) parameter real offset_supply_quadratic = 0.0;
     (* type="instance" *) parameter real offset_cross = 0.0;
 
+    // offset trim step at OUT per code from code 16, and the 0.6 V range's share of the ladder term
+    (* type="instance" *) parameter real offset_step = 1.8e-3;
+    (* type="instance" *) parameter real range_ratio = 0.5 from (0:1];
+
     // output buffer: two poles, output resistance, and the pull-down in power-down
     (* type="instance" *) parameter real pole_frequency = 5.0e6 from (0:inf);
     (* type="instance" *) parameter real pole_q = 0.6 from (0:inf);
@@ -53,7 +57,7 @@ module toprung_dac(VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4,
     // width of the input thresholds at half the supply
     (* type="instance" *) parameter real threshold_width = 0.02 from (0:inf);
 
-    real supply, half, ladder, trim, down, dt, dv, vref, target, omega;
+    real supply, half, ladder, trim, offset_code, range, down, dt, dv, vref, target, omega;
 
     analog function real level;
         input volts, half, width;
@@ -86,6 +90,12 @@ module toprung_dac(VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4,
              + 8.0 * level(V(T3, VSS), half, threshold_width)
              + 16.0 * level(V(T4, VSS), half, threshold_width)
              + 32.0 * level(V(T5, VSS), half, threshold_width);
+        offset_code = level(V(O0, VSS), half, threshold_width)
+                    + 2.0 * level(V(O1, VSS), half, threshold_width)
+                    + 4.0 * level(V(O2, VSS), half, threshold_width)
+                    + 8.0 * level(V(O3, VSS), half, threshold_width)
+                    + 16.0 * level(V(O4, VSS), half, threshold_width);
+        range = 1.0 - (1.0 - range_ratio) * level(V(G, VSS), half, threshold_width);
         down = level(V(PD, VSS), half, threshold_width);
 
         // reference at the ladder
@@ -95,8 +105,8 @@ module toprung_dac(VDD, VSS, D0, D1, D2, D3, D4, D5, D6, D7, T0, T1, T2, T3, T4,
              * (1.0 + drift(dt, dv, vref_temperature_linear, vref_temperature_quadratic,
                             vref_supply_linear, vref_supply_quadratic, vref_cross));
 
-        // buffered ladder output
-        target = gain * (vref * ladder + ladder_offset) + offset
+        // buffered ladder output, with the range's tap and the offset trim
+        target = gain * range * (vref * ladder + ladder_offset) + offset + offset_step * (offset_code - 16.0)
                + drift(dt, dv, offset_temperature_linear, offset_temperature_quadratic,
                        offset_supply_linear, offset_supply_quadratic, offset_cross);
 

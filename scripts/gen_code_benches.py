@@ -18,8 +18,14 @@ SAVED = {"function": "v(out) v(xdut.vref)", "linearity": "v(out)"}
 
 def deck(name, steps):
     lead = "".join(f"{code} for {dwell * 1e6:g} us, " for code, dwell in steps.lead)
-    if len(steps.codes) < 40:
-        listed = ", ".join(map(str, steps.codes))
+    ranges = ""
+    if any(code >> sequence.RANGE_BIT for code in steps.codes):
+        steps_low = [code for code in steps.codes if not code >> sequence.RANGE_BIT]
+        ranges = " in the 1.2 V range, then again in the 0.6 V range"
+    else:
+        steps_low = list(steps.codes)
+    if len(steps_low) < 40:
+        listed = ", ".join(map(str, steps_low)) + ranges
     elif steps.codes == sequence.gray(len(steps.codes)):
         listed = f"0 to {len(steps.codes) - 1} in Gray order"
     else:
@@ -33,18 +39,21 @@ def deck(name, steps):
              *([".options " + " ".join(f"{name}={value}" for name, value in steps.options), ""] if steps.options else []),
              ".include ../cells/toprung_dac.sp",
              ".include dut.inc",
-             "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac",
+             "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 g pd out toprung_dac",
              "VRAMP vramp 0 0",
              "VPD pds 0 0",
              "",
              "* code inputs"]
     lines += [f"VP{bit} d{bit}p 0 pwl({steps.pwl(bit)})" for bit in range(8)]
+    ranged = any(code >> sequence.RANGE_BIT for code in steps.codes)
     lines += ["",
               ".include codes_held.inc",
               ".include trim.inc",
               ".include codes_released.inc",
               "",
               ".control",
+              *(["* step the range pin at the corner's logic level, which the trim search keeps",
+                 f"alter @vg[pwl] = [ {steps.pwl(sequence.RANGE_BIT, high='$corner_vdd')} ]"] if ranged else []),
               f"save {SAVED[name]}",
               f"tran {steps.step_s:.9g} {steps.stop_s:.9g}",
               f"wrdata {name}.txt {SAVED[name]}",

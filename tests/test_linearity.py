@@ -151,5 +151,31 @@ def test_figures_carry_units():
     volts[3] -= 0.6 * LSB
     printed = linearity.figures(linearity.analyse(volts))
     assert printed == pytest.approx({"dnl_max_lsb": 0.2, "inl_max_lsb": 0.2, "monotonic": 1, "low_code_error_lsb": 0.6,
-                                     "lsb_mv": 1e3 * LSB, "offset_mv": 10.0, "fs_v": 256 * (0.01 + 255 * LSB) / 255}, abs=1e-9)
+                                     "lsb_mv": 1e3 * LSB, "offset_mv": 10.0, "fs_v": 256 * (0.01 + 255 * LSB) / 255,
+                                     "tue_lsb": 0.01 / LSB + 0.2}, abs=1e-9)
     assert isinstance(printed["monotonic"], int)
+
+
+def test_tue_of_an_ideal_ramp_is_zero():
+    assert linearity.analyse([code * 1.2 / 256 for code in range(256)]).tue_lsb == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset_lsb", [1.0, -1.0])
+def test_tue_counts_an_offset_with_either_sign(offset_lsb):
+    lsb = 1.2 / 256
+    assert linearity.analyse([(code + offset_lsb) * lsb for code in range(256)]).tue_lsb == pytest.approx(1.0, abs=1e-9)
+
+
+def test_tue_counts_a_gain_error_at_the_top_code():
+    # 1% high gain puts code 255 2.55 LSB above the ideal line, a factor the endpoint fit takes out
+    result = linearity.analyse([1.01 * code * 1.2 / 256 for code in range(256)])
+    assert result.tue_lsb == pytest.approx(2.55, abs=1e-9)
+    assert result.inl_max == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [3, 200])
+def test_tue_finds_the_worst_code_anywhere(code):
+    volts = [step * 1.2 / 256 for step in range(256)]
+    volts[code] -= 0.7 * 1.2 / 256
+    volts[code + 1] += 0.4 * 1.2 / 256
+    assert linearity.analyse(volts).tue_lsb == pytest.approx(0.7, abs=1e-9)

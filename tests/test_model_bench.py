@@ -190,7 +190,7 @@ def test_agreement_has_the_model_over_the_transistors():
 
 def test_conditions_add_a_corner_only_off_the_trim_point_and_axes():
     names = [point.name for point in model_bench.chain_conditions(27.0, 1.8)[0]]
-    assert names == ["base", "trim0", "trim63", "cold", "hot", "low", "high", "corner_low", "powerdown"]
+    assert names == ["base", "trim0", "trim63", "offset0", "offset31", "range", "cold", "hot", "low", "high", "corner_low", "powerdown"]
     assert model_bench.chain_conditions(27.0, 1.8)[1] == "base"
     assert model_bench.chain_conditions(125.0, 1.8)[1] == "hot"
     conditions, name = model_bench.chain_conditions(-40.0, 1.62)
@@ -206,6 +206,7 @@ def test_fit_recovers_the_parameters_of_a_known_part():
     vref_law = Drift(-1.7e-5, 6.2e-7, 4.8e-3, -3.6e-3, -1.5e-5)
     offset_law = Drift(-1.6e-6, 2e-9, -1.1e-3, 1.2e-3, 3e-6)
     gain, offset, resistance, powerdown, pole, q = 3.0001, 36e-6, 0.3, 190.0, 11e6, 0.65
+    offset_step, range_ratio = 1.83e-3, 0.4998
     corner = (-40.0, 1.62)
 
     ladder = {"code0": 1e-9, **{f"bit{bit}": 1e-9 + 0.6 * weight for bit, weight in enumerate(weights)},
@@ -217,7 +218,8 @@ def test_fit_recovers_the_parameters_of_a_known_part():
         if point.powerdown:
             out = 100e-6 * powerdown * 1e4 / (powerdown + 1e4)
         else:
-            source = gain * lad + offset + offset_law.at(dt, dv)
+            source = gain * lad * (range_ratio if point.low_range else 1.0) + offset + offset_law.at(dt, dv)
+            source += offset_step * (point.offset_code - 16)
             out = (source - resistance * point.extra_a) / (1 + resistance / 1e4)
         vref = model_bench.gain_law(vcore, taps, units, point.trim_code) * (1 + vref_law.at(dt, dv))
         chain.update({f"{point.name}_vref": vref, f"{point.name}_out": out, f"{point.name}_lad": lad})
@@ -229,7 +231,7 @@ def test_fit_recovers_the_parameters_of_a_known_part():
                 "vref_temperature_linear": -1.7e-5, "vref_temperature_quadratic": 6.2e-7, "vref_supply_linear": 4.8e-3,
                 "vref_supply_quadratic": -3.6e-3, "vref_cross": -1.5e-5,
                 "offset_temperature_linear": -1.6e-6, "offset_temperature_quadratic": 2e-9, "offset_supply_linear": -1.1e-3,
-                "offset_supply_quadratic": 1.2e-3, "offset_cross": 3e-6}
+                "offset_supply_quadratic": 1.2e-3, "offset_cross": 3e-6, "offset_step": offset_step, "range_ratio": range_ratio}
     for name, value in expected.items():
         assert parameters[name] == pytest.approx(value, rel=1e-6, abs=1e-15), name
     assert residual == pytest.approx(0, abs=1e-12)
@@ -250,19 +252,32 @@ def test_the_model_is_read_at_the_transistors_trim_code(monkeypatch, tmp_path, c
     transistors = {code: 1.0 * 1.005 ** code for code in range(64)}
     read = []
 
-    def trimmed_run(folder, name, device):
+    def trimmed_run(folder, name, device, more=(), names=("out",)):
         if name == "transistors":
-            return 36, {"out": transistors[36]}
-        return 32, {"out": 1.02 * transistors[32]}
+            return (36, 20), {"out": transistors[36], "out_g1": 0.5 * transistors[36]}
+        return (32, 17), {"out": 1.02 * transistors[32]}
 
-    def read_at_code(folder, name, device, code, supply):
-        read.append((name, code, supply))
-        return {"out": 1.02 * transistors[code]}
+    def read_at_code(folder, name, device, codes, supply):
+        read.append((name, codes, supply))
+        return {"out": 1.02 * transistors[codes[0]], "out_g1": 0.5 * 1.01 * transistors[codes[0]]}
 
     monkeypatch.setattr(model_bench, "trimmed_run", trimmed_run)
     monkeypatch.setattr(model_bench, "read_at_code", read_at_code)
     assert model_bench.main() == 0
     printed = {line.split(" = ")[0]: line.split(" = ")[1] for line in capsys.readouterr().out.splitlines() if " = " in line}
-    assert read == [("model", 36, 1.8)]
+    assert read == [("model", (36, 20), 1.8)]
     assert float(printed["fs_agreement_pct"]) == pytest.approx(2.0, rel=1e-6)
+    assert float(printed["fs_agreement_g1_pct"]) == pytest.approx(1.0, rel=1e-6)
     assert printed["trim_code_transistors"] == "36" and printed["trim_code_model"] == "32"
+    assert printed["offset_code_transistors"] == "20" and printed["offset_code_model"] == "17"
+
+
+def test_trim_codes_read_the_gain_and_offset_codes():
+    assert model_bench.trim_codes("trim_code = 36\noffset_code = 19\n") == (36, 19)
+
+
+@pytest.mark.parametrize("text", ["trim_code = 36\n", "trim_code = 36\noffset_code = 32\n", "trim_code = 36\noffset_code = 1.5\n",
+                                  "trim_code = 36\noffset_code = 4\noffset_code = 5\n"])
+def test_trim_codes_refuse_a_missing_or_garbled_offset_code(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trim_codes(text)

@@ -245,10 +245,17 @@ def bent(code):
 
 
 FUNCTION_CODES = (0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100, 63, 64, 192, 191, 128, 127)
+# the same codes again in the 0.6 V range, marked by bit 8
+BOTH_RANGES = FUNCTION_CODES + tuple(code + 256 for code in FUNCTION_CODES)
+
+
+def ranged(code, offset=0.0):
+    """The ideal output of a function step code: codes from 256 up are in the 0.6 V range."""
+    return offset + (LSB / 2 * (code - 256) if code >= 256 else LSB * code)
 
 
 @pytest.mark.parametrize("steps, codes, dwell", [(sequence.LINEARITY, sequence.gray(256), 0.5e-6), (sequence.TRIM, range(64), 0.5e-6),
-                                                 (sequence.FUNCTION, FUNCTION_CODES, 1e-6)], ids=["linearity", "trim", "function"])
+                                                 (sequence.FUNCTION, BOTH_RANGES, 1e-6)], ids=["linearity", "trim", "function"])
 def test_staircase_reads_10_ns_before_each_change(steps, codes, dwell):
     readings = post.staircase(sequence_rows(steps, bent), steps)
     assert list(readings) == list(dict.fromkeys(codes))
@@ -260,16 +267,18 @@ def test_sequences_keep_their_timing():
     assert [(window[0], round(window[1] * 1e9, 3), round(window[2] * 1e9, 3)) for window in sequence.TRIM.reading_windows()[:2]] == \
         [(0, 480.0, 500.0), (1, 980.0, 1000.0)]
     assert sequence.TRIM.pwl(5, high="1.8") == "0 0 1.6e-05 0 1.6002e-05 1.8"
-    assert sequence.FUNCTION.pwl(7, high="1") == ("0 0 2e-06 0 2.001e-06 1 3e-06 1 3.001e-06 0 4e-06 0 4.001e-06 1 5e-06 1 5.001e-06 0 "
-                                                  "9e-06 0 9.001e-06 1 1.3e-05 1 1.3001e-05 0 1.5e-05 0 1.5001e-05 1 1.8e-05 1 1.8001e-05 0 "
-                                                  "2.2e-05 0 2.2001e-05 1 2.5e-05 1 2.5001e-05 0")
+    first_range = ("0 0 2e-06 0 2.001e-06 1 3e-06 1 3.001e-06 0 4e-06 0 4.001e-06 1 5e-06 1 5.001e-06 0 "
+                   "9e-06 0 9.001e-06 1 1.3e-05 1 1.3001e-05 0 1.5e-05 0 1.5001e-05 1 1.8e-05 1 1.8001e-05 0 "
+                   "2.2e-05 0 2.2001e-05 1 2.5e-05 1 2.5001e-05 0")
+    assert sequence.FUNCTION.pwl(7, high="1").startswith(first_range + " 2.8e-05 0 2.8001e-05 1 2.9e-05 1 2.9001e-05 0")
+    assert sequence.FUNCTION.pwl(8, high="1") == "0 0 2.6e-05 0 2.6001e-05 1"
     assert sequence.LINEARITY.stop_s == pytest.approx(156e-6)
     assert sequence.LINEARITY.reading_windows()[0][1:] == pytest.approx((12.98e-6, 13e-6))
     assert sequence.LINEARITY.reading_windows()[1][1:] == pytest.approx((13.48e-6, 13.5e-6))
     # a step of bit 3 or higher dwells 1 us: 31 in the Gray staircase and the step from code 8 into it
     assert sum(1 for _, _, dwell in sequence.LINEARITY.schedule()[len(sequence.LINEARITY.lead):] if dwell == 1e-6) == 32
     assert sequence.TRIM.stop_s == pytest.approx(32e-6)
-    assert sequence.FUNCTION.stop_s == pytest.approx(26e-6)
+    assert sequence.FUNCTION.stop_s == pytest.approx(52e-6)
     assert sequence.LINEARITY.options == sequence.TRIM.options == (("method", "gear"), ("trtol", 30), ("abstol", 1e-10))
     assert sequence.FUNCTION.options == ()
     assert [(steps.edge_s, steps.step_s) for steps in (sequence.FUNCTION, sequence.LINEARITY, sequence.TRIM)] == \
@@ -321,14 +330,18 @@ def test_function_from_a_staircase(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     def value(code):
-        return ideal(code, 0.003) + (-0.6 * LSB if code == 170 else 0.0)
+        # 0.6 LSB low at code 170 of the 1.2 V range, 0.3 of its LSB high at code 85 of the 0.6 V range
+        return ranged(code, 0.003) + (-0.6 * LSB if code == 170 else 0.0) + (0.3 * LSB / 2 if code == 256 + 85 else 0.0)
 
-    write_function(tmp_path / "function.txt", drifting(FUNCTION_CODES, 1e-6, value))
+    write_function(tmp_path / "function.txt", drifting(BOTH_RANGES, 1e-6, value))
     assert post.main(["function"]) == 0
     printed = printed_figures(capsys)
     assert printed["max_error_lsb"] == pytest.approx(0.6, abs=0.01)
     assert printed["out_code255_v"] == pytest.approx(ideal(255, 0.003), abs=1e-5)
     assert printed["out_code0_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert printed["max_error_g1_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert printed["out_code255_g1_v"] == pytest.approx(0.003 + 255 * LSB / 2, abs=1e-5)
+    assert printed["out_code0_g1_mv"] == pytest.approx(3.0, abs=1e-3)
 
 
 def test_ladder_from_a_sweep(tmp_path, monkeypatch, capsys):
@@ -380,7 +393,7 @@ def write_inputs(folder):
     """Valid files for every post command, with the arguments that read them."""
     write_staircase(folder / "linearity.txt", sequence_rows(sequence.LINEARITY, ideal))
     write_staircase(folder / "ladder.txt", [(code, ideal(code)) for code in range(256)])
-    write_function(folder / "function.txt", drifting(FUNCTION_CODES, 1e-6, ideal))
+    write_function(folder / "function.txt", drifting(BOTH_RANGES, 1e-6, ranged))
     write_settling(folder, [(0.0, 0.05), (0.0, 0.02), (0.0, 0.01)])
     write_startup(folder, 0.6, 12e-6)
     for name in post.STABILITY_LOOPS:
@@ -528,7 +541,8 @@ def test_startup_takes_the_later_event_and_a_half_lsb_band(tmp_path, monkeypatch
 
 
 def test_stability_lists_the_bench_loops():
-    assert len(post.STABILITY_LOOPS) == 18
+    assert len(post.STABILITY_LOOPS) == 20
+    assert {"outg1_c8", "outg1_c255"} <= set(post.STABILITY_LOOPS)
     assert "ref_t31_c85" in post.STABILITY_LOOPS and "out_t63_c8" in post.STABILITY_LOOPS
     assert "ref_t0_c8" not in post.STABILITY_LOOPS and "out_t0_c0" not in post.STABILITY_LOOPS
 
@@ -621,7 +635,7 @@ def carry_rows(bumps, dips):
         for step in range(0, 1000, 2):
             since = step * 1e-9
             time = start + since
-            out = ideal(code) + (bumps.get((previous, code), 0.0) if 20e-9 <= since < 30e-9 else 0.0)
+            out = ranged(code) + (bumps.get((previous, code), 0.0) if 20e-9 <= since < 30e-9 else 0.0)
             ref = 0.6 - (dips.get((previous, code), 0.0) if 10e-9 <= since < 40e-9 else 0.0)
             rows.append((time, out, ref))
     return rows
@@ -774,3 +788,93 @@ def test_stability_judges_the_recorded_states(tmp_path, monkeypatch):
     for name in post.STABILITY_LOOPS:
         write_loop(tmp_path, name, 1e4, 100, 2e6)
     assert post.main(["stability"]) == 1
+
+
+def test_state_judges_a_point_in_the_low_range_against_its_own_gain(tmp_path, monkeypatch, capsys):
+    # code 128 + 256 is code 128 in the 0.6 V range, where OUT is VREF code / 256
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_state(tmp_path, [state_row(128 + 256, vref=0.6, out=0.302)])
+    assert post.main(["state"]) == 0
+    assert printed_figures(capsys)["state_out_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_state_fails_a_low_range_point_at_the_high_range_level(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_state(tmp_path, [state_row(128 + 256, vref=0.6, out=0.6)])
+    assert post.main(["state"]) == 1
+    assert "not the working one" in capsys.readouterr().err
+
+
+def test_glitch_of_the_low_range_is_in_its_own_lsb(tmp_path, monkeypatch, capsys):
+    # a 20 mV bump on 127 to 128 in the 0.6 V range is 8.53 of its 2.34 mV LSB, and none in the 1.2 V range
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_carries(tmp_path, {(256 + 127, 256 + 128): 0.02}, {(256 + 64, 256 + 63): 0.03})
+    assert post.main(["function"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["glitch_g1_127_128_peak_lsb"] == pytest.approx(0.02 / (LSB / 2), rel=1e-3)
+    assert printed["glitch_g1_peak_lsb"] == pytest.approx(0.02 / (LSB / 2), rel=1e-3)
+    assert printed["glitch_g1_impulse_mvns"] == pytest.approx(200, rel=0.03)
+    assert printed["glitch_g1_vref_mv"] == pytest.approx(30, rel=1e-3)
+    assert printed["glitch_peak_lsb"] == pytest.approx(0, abs=1e-9)
+    assert printed["glitch_vref_mv"] == pytest.approx(0, abs=1e-9)
+
+
+# settling in the 0.6 V range after the 1.2 V range's edges
+
+def write_both_ranges(folder, rise_tau_g1):
+    """Steps 0, 255, 0 in each range, 2 us apart, the 0.6 V range's rise settling exponentially."""
+    lines = []
+    for step in range(12001):
+        time = step * 1e-9
+        if time < 6e-6:
+            out = 1.195 if 2e-6 <= time < 4e-6 else 0.0
+        elif time < 8e-6 or time >= 10e-6:
+            out = 0.0
+        else:
+            out = 0.5977 * (1 - math.exp(-(time - 8e-6) / rise_tau_g1))
+        lines.append(f"{time:.9e} {out:.12e} {time:.9e} 0.6")
+    (folder / "settling.txt").write_text("\n".join(lines) + "\n")
+
+
+BOTH = ["settling", "--edges", "2e-6,4e-6", "--stop", "6e-6", "--codes", "0,255,0",
+        "--g1-edges", "8e-6,10e-6", "--g1-stop", "12e-6", "--g1-codes", "0,255,0"]
+
+
+def test_settling_of_the_low_range_is_judged_in_its_own_lsb(tmp_path, monkeypatch, capsys):
+    # to half of the 2.34 mV LSB from 0.598 V takes tau ln(0.598 V / 1.17 mV) = 6.24 tau
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_both_ranges(tmp_path, 40e-9)
+    assert post.main(BOTH) == 0
+    printed = settling_printed(capsys)
+    assert printed["rise_g1_ns"] == pytest.approx(40 * math.log(0.5977 / (LSB / 4)), abs=1.5)
+    assert printed["rise_ns"] == pytest.approx(0, abs=1e-6)
+    assert printed["fall_g1_ns"] == pytest.approx(0, abs=1e-6)
+
+
+def test_settling_fails_a_low_range_stuck_at_the_high_range_level(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_both_ranges(tmp_path, 40e-9)
+    lines = []
+    for line in (tmp_path / "settling.txt").read_text().splitlines():
+        time, out, _, ref = (float(value) for value in line.split())
+        lines.append(f"{time:.9e} {2 * out if time >= 6e-6 else out:.12e} {time:.9e} {ref}")
+    (tmp_path / "settling.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(BOTH) == 1
+    assert "not within 60 mV of code 255 at 0.5977 V" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [(["--g1-stop", "12e-6"], "need their stop and codes"),
+                                             (["--g1-edges", "5e-6,10e-6", "--g1-stop", "12e-6", "--g1-codes", "0,255,0"],
+                                              "must follow the stop")])
+def test_settling_low_range_arguments_must_be_whole(tmp_path, monkeypatch, capsys, change, message):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_both_ranges(tmp_path, 40e-9)
+    arguments = ["settling", "--edges", "2e-6,4e-6", "--stop", "6e-6", "--codes", "0,255,0"]
+    if change[0] == "--g1-stop":
+        arguments += ["--g1-edges", "8e-6,10e-6", *change]
+    else:
+        arguments += change
+    assert post.main(arguments) == 1
+    assert message in capsys.readouterr().err

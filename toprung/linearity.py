@@ -6,6 +6,7 @@ import math
 LOW_CODE = 8
 TOP_CODE = 255
 CODES = 256
+RANGE_V = 1.200
 
 
 class LinearityError(ValueError):
@@ -20,6 +21,7 @@ class Linearity:
     low_code_error_lsb: list
     offset_v: float
     full_scale_v: float
+    tue_lsb: float
 
     @property
     def dnl_max(self):
@@ -53,10 +55,14 @@ def analyse(volts):
     inl = [(volts[code] - line[code]) / lsb for code in range(LOW_CODE, CODES)]
     dnl = [(volts[code] - volts[code - 1]) / lsb - 1.0 for code in range(LOW_CODE + 1, CODES)]
     low = [(volts[code] - line[code]) / lsb for code in range(LOW_CODE)]
-    return Linearity(lsb, dnl, inl, low, offset_v=line[0], full_scale_v=CODES * volts[TOP_CODE] / TOP_CODE)
+
+    # total unadjusted error against the ideal 1.2 V range, in its own LSB
+    ideal = RANGE_V / CODES
+    tue = max(abs(volts[code] - code * ideal) for code in range(CODES)) / ideal
+    return Linearity(lsb, dnl, inl, low, offset_v=line[0], full_scale_v=CODES * volts[TOP_CODE] / TOP_CODE, tue_lsb=tue)
 
 
 def figures(result):
     return {"dnl_max_lsb": result.dnl_max, "inl_max_lsb": result.inl_max, "monotonic": int(result.monotonic),
             "low_code_error_lsb": result.low_code_error_max, "lsb_mv": result.lsb_v * 1e3,
-            "offset_mv": result.offset_v * 1e3, "fs_v": result.full_scale_v}
+            "offset_mv": result.offset_v * 1e3, "fs_v": result.full_scale_v, "tue_lsb": result.tue_lsb}

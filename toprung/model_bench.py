@@ -57,6 +57,8 @@ class Condition:
     low_level: bool = False
     extra_a: float = 0.0
     powerdown: bool = False
+    offset_code: int = trim.OFFSET_UNTRIMMED_CODE
+    low_range: bool = False
 
 
 def readings(text, prefix, names):
@@ -84,14 +86,19 @@ def readings(text, prefix, names):
     return found
 
 
-def trim_code(text):
-    """The code that benches/trim.inc settled on."""
-    codes = re.findall(r"(?m)^\s*trim_code = (\S+)\s*$", text)
+def trim_code(text, name="trim_code", count=trim.CODES):
+    """A code that benches/trim.inc settled on, the gain trim's unless named."""
+    codes = re.findall(rf"(?m)^\s*{name} = (\S+)\s*$", text)
     if len(codes) != 1:
-        raise BenchError(f"the trim search printed {len(codes)} trim codes, not one")
-    if not re.fullmatch(r"\d+", codes[0]) or int(codes[0]) >= trim.CODES:
-        raise BenchError(f"the trim search ended at code '{codes[0]}'")
+        raise BenchError(f"the trim search printed {len(codes)} of {name}, not one")
+    if not re.fullmatch(r"\d+", codes[0]) or int(codes[0]) >= count:
+        raise BenchError(f"the trim search ended at {name} '{codes[0]}'")
     return int(codes[0])
+
+
+def trim_codes(text):
+    """The gain and offset trim codes of benches/trim.inc."""
+    return trim_code(text), trim_code(text, "offset_code", trim.OFFSET_CODES)
 
 
 def fit_ladder(values, vref):
@@ -232,7 +239,7 @@ def ladder_run(folder, supply):
                *[f"XDRV{bit} vdd 0 d{bit} gr{bit} gg{bit} ladder_driver" for bit in range(8)],
                "XDRV8 vdd 0 0 gr8 gg8 ladder_driver",
                "XLADDER 0 vref " + " ".join(f"gr{bit}" for bit in range(9)) + " " + " ".join(f"gg{bit}" for bit in range(9)) + " lad r2r_ladder",
-               "XGAIN lad inp out fb 0 out_gain",
+               "XGAIN vdd 0 0 lad inp out fb out_gain",
                "VOUT out 0 0",
                "CVREF vref 0 200f",
                "CLAD lad 0 50f",
@@ -255,6 +262,9 @@ def chain_conditions(corner_temp, corner_supply):
     return [base,
             Condition("trim0", TRIM_TEMP_C, TRIM_SUPPLY_V, trim_code=0, extra_a=EXTRA_LOAD_A),
             Condition("trim63", TRIM_TEMP_C, TRIM_SUPPLY_V, trim_code=63),
+            Condition("offset0", TRIM_TEMP_C, TRIM_SUPPLY_V, offset_code=0),
+            Condition("offset31", TRIM_TEMP_C, TRIM_SUPPLY_V, offset_code=trim.OFFSET_CODES - 1),
+            Condition("range", TRIM_TEMP_C, TRIM_SUPPLY_V, low_range=True),
             *axes, *extra,
             Condition("corner_low", corner_temp, corner_supply, low_level=True),
             Condition("powerdown", corner_temp, corner_supply, extra_a=-EXTRA_LOAD_A, powerdown=True)], (corner or extra[0]).name
@@ -279,15 +289,18 @@ def chain_run(folder, conditions, high_source, low_source, corner_temp, corner_s
                *[f"RL{bit} ones l{bit} 1k\nXLDRV{bit} vdd 0 l{bit} lgr{bit} lgg{bit} ladder_driver" for bit in range(8)],
                "XLDRV8 vdd 0 0 lgr8 lgg8 ladder_driver",
                "XLADDER 0 vref " + " ".join(f"lgr{bit}" for bit in range(9)) + " " + " ".join(f"lgg{bit}" for bit in range(9)) + " ladl r2r_ladder",
-               "XLGAIN ladl linp lout lfb 0 out_gain",
+               "XLGAIN vdd 0 0 ladl linp lout lfb out_gain",
                "VLOUT lout 0 0",
                "CLADL ladl 0 50f",
                "* output buffer fed through the ladder's output resistance, into the rated load",
                f"VLAD ladsrc 0 {high_source:.9g}",
                f"RLAD ladsrc lad {STAND_IN_OHM:g}",
-               "XGAIN lad tapped out fb 0 out_gain",
+               *[f"VO{bit} o{bit}s 0 0\nRO{bit} o{bit}s o{bit} 1k" for bit in range(5)],
+               "VG gs 0 0",
+               "RG gs g 1k",
+               "XGAIN vdd 0 g lad tapped out fb out_gain",
                "XHOLD vdd 0 pd 0 0 0 0 0 0 0 0 tapped inp deglitch",
-               "XOUTAMP vdd 0 pd ibout inp fb out out_amp",
+               "XOUTAMP vdd 0 pd ibout inp fb out o0 o1 o2 o3 o4 out_amp",
                "CLAD lad 0 50f",
                "COUT out 0 100f",
                f"RLOAD out 0 {LOAD_OHM:g}",
@@ -296,7 +309,8 @@ def chain_run(folder, conditions, high_source, low_source, corner_temp, corner_s
     control = []
     for point in conditions:
         control += [f"option temp = {point.temp:g}", f"alter vsup dc = {point.supply:g}", f"alter vones dc = {point.supply:g}",
-                    *levels("vt", point.trim_code, 6, point.supply),
+                    *levels("vt", point.trim_code, 6, point.supply), *levels("vo", point.offset_code, 5, point.supply),
+                    f"alter vg dc = {point.supply if point.low_range else 0:g}",
                     f"alter vlad dc = {low_source if point.low_level else high_source:.9g}", f"alter iextra dc = {point.extra_a:g}",
                     f"alter vpds dc = {point.supply if point.powerdown else 0:g}",
                     "destroy all", "op",
@@ -304,7 +318,8 @@ def chain_run(folder, conditions, high_source, low_source, corner_temp, corner_s
 
     # close with the buffer's response at the corner, at full scale
     control += [f"option temp = {corner_temp:g}", f"alter vsup dc = {corner_supply:g}", f"alter vones dc = {corner_supply:g}",
-                *levels("vt", NOMINAL_TRIM, 6, corner_supply), f"alter vlad dc = {high_source:.9g}", "alter iextra dc = 0",
+                *levels("vt", NOMINAL_TRIM, 6, corner_supply), *levels("vo", trim.OFFSET_UNTRIMMED_CODE, 5, corner_supply),
+                "alter vg dc = 0", f"alter vlad dc = {high_source:.9g}", "alter iextra dc = 0",
                 "alter vpds dc = 0", "alter vlad ac = 1", "destroy all", "ac dec 20 10k 1g", "wrdata bandwidth.txt v(out) v(lad)"]
     text = simulate(folder, "chain", "\n".join(netlist), "\n".join(control), TITLE)
     names = [f"{point.name}_{name}" for point in conditions for name in ("vref", "out", "lad")]
@@ -322,20 +337,26 @@ def trimmed_run(folder, name, device, more=(), names=("out",)):
                f".include {benches / 'trim.inc'}"]
     control = ["alter vcode dc = 255", "destroy all", "op", *show(f"{name}_out", "v(out)"), *more]
     text = simulate(folder, name, "\n".join(netlist), "\n".join(control), TITLE)
-    return trim_code(text), readings(text, name, list(names))
+    return trim_codes(text), readings(text, name, list(names))
 
 
-def read_at_code(folder, name, device, code, supply):
-    """Code 255 at the corner with the trim pins set to a given code, without a trim search."""
+def low_range(name, supply):
+    """Control lines that read code 255 again in the 0.6 V range."""
+    return [f"alter @vg[pwl] = [ 0 {supply:g} ]", "destroy all", "op", *show(f"{name}_out_g1", "v(out)")]
+
+
+def read_at_code(folder, name, device, codes, supply):
+    """Code 255 at the corner in both ranges with the trim pins set to given (gain, offset) codes, without a trim search."""
     benches = ROOT / "benches"
     netlist = [*includes(), *device,
                f".include {benches / 'dut.inc'}",
                f".include {benches / 'code_dc.inc'}",
                "VRAMP vramp 0 0",
                "VPD pds 0 0"]
-    control = ["alter vcode dc = 255", *levels("vt", code, 6, supply), "op", *show(f"{name}_out", "v(out)")]
+    control = ["alter vcode dc = 255", *levels("vt", codes[0], 6, supply), *levels("vo", codes[1], 5, supply),
+               "op", *show(f"{name}_out", "v(out)"), *low_range(name, supply)]
     text = simulate(folder, name, "\n".join(netlist), "\n".join(control), TITLE)
-    return readings(text, name, ["out"])
+    return readings(text, name, ["out", "out_g1"])
 
 
 def model_device(parameters):
@@ -346,7 +367,7 @@ def model_device(parameters):
         raise BenchError(f"{MODEL_BINARY} is older than {MODEL_SOURCE.name}; run make model")
     return [".control", f"pre_osdi {MODEL_BINARY}", ".endc",
             ".model toprung_dac_va toprung_dac",
-            "NDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac_va",
+            "NDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 g pd out toprung_dac_va",
             *[f"+ {name}={value:.10g}" for name, value in parameters.items()]]
 
 
@@ -371,6 +392,12 @@ def fit(ladder, chain, poles, corner_name, corner_temp, corner_supply, units, st
     def offset(name):
         return open_circuit(chain[f"{name}_out"], 0.0, resistance) - gain * chain[f"{name}_lad"]
 
+    # the offset trim's step over its whole span, and the 0.6 V range's share of the ladder term
+    offset_step = (offset("offset31") - offset("offset0")) / (trim.OFFSET_CODES - 1)
+    if offset_step <= 0:
+        raise BenchError(f"the offset trim moves OUT by {1e3 * offset_step:.4g} mV a code, not up")
+    range_ratio = (open_circuit(chain["range_out"], 0.0, resistance) - offset("base")) / (gain * chain["base_lad"])
+
     offset_drift = fit_drift(offset("base"), {place: offset(name) for name, place in around.items()}, relative=False)
     frequency, q, _ = poles
     parameters = {**{f"weight{bit}": weight for bit, weight in enumerate(weights)},
@@ -379,6 +406,7 @@ def fit(ladder, chain, poles, corner_name, corner_temp, corner_supply, units, st
                   **{f"vref_{name}": value for name, value in dataclasses.asdict(vref_drift).items()},
                   "gain": gain, "offset": offset("base"),
                   **{f"offset_{name}": value for name, value in dataclasses.asdict(offset_drift).items()},
+                  "offset_step": offset_step, "range_ratio": range_ratio,
                   "pole_frequency": frequency, "pole_q": q, "output_resistance": resistance,
                   "powerdown_resistance": powerdown_resistance(chain["powerdown_out"], EXTRA_LOAD_A)}
     law_error = 100.0 * (gain_law(vcore, tap_units, units, NOMINAL_TRIM) / chain["base_vref"] - 1.0)
@@ -406,19 +434,23 @@ def main():
     # Trim the transistors by the benches' search, then read both at code 255 at the corner with the
     # transistors' trim code. A model trimmed by its own search trims its own gain error away.
     trim_bench.write_top_level(folder)
-    transistors = [".include toprung_dac.sp", "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac"]
-    code_transistors, transistors_read = trimmed_run(folder, "transistors", transistors)
-    model_read = read_at_code(folder, "model", model_device(parameters), code_transistors, corner_supply)
+    transistors = [".include toprung_dac.sp", "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 g pd out toprung_dac"]
+    codes_transistors, transistors_read = trimmed_run(folder, "transistors", transistors, low_range("transistors", corner_supply),
+                                                      ("out", "out_g1"))
+    model_read = read_at_code(folder, "model", model_device(parameters), codes_transistors, corner_supply)
     out_transistors, out_model = transistors_read["out"], model_read["out"]
 
     # the model's own search, for comparison only
-    code_model, _ = trimmed_run(folder, "model_trimmed", model_device(parameters))
+    codes_model, _ = trimmed_run(folder, "model_trimmed", model_device(parameters))
 
     print(f"fs_agreement_pct = {agreement_pct(out_model, out_transistors):.5g}")
+    print(f"fs_agreement_g1_pct = {agreement_pct(model_read['out_g1'], transistors_read['out_g1']):.5g}")
     print(f"fs_model_v = {trim.full_scale(out_model):.7g}")
     print(f"fs_transistors_v = {trim.full_scale(out_transistors):.7g}")
-    print(f"trim_code_model = {code_model}")
-    print(f"trim_code_transistors = {code_transistors}")
+    print(f"trim_code_model = {codes_model[0]}")
+    print(f"trim_code_transistors = {codes_transistors[0]}")
+    print(f"offset_code_model = {codes_model[1]}")
+    print(f"offset_code_transistors = {codes_transistors[1]}")
     for name, value in parameters.items():
         print(f"{name} = {value:.7g}")
     print(f"vref_v = {chain['base_vref']:.7g}")

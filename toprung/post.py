@@ -83,17 +83,31 @@ def ladder_figures(arguments):
 
 
 def settling_figures(arguments):
-    """The first edge is the 0 to 255 step and the second the step back; later edges add to the worst cases."""
+    """The first edge is the 0 to 255 step and the second the step back; later edges add to the worst cases.
+
+    Edges given for the 0.6 V range are judged in its own LSB, and their figures carry g1 in their names.
+    """
     rows = measure.read_table(folder() / arguments.file, 4)
+    emit(settling(rows, arguments.edges, arguments.stop, arguments.codes, LSB_V))
+    if arguments.g1_edges:
+        if arguments.g1_stop is None or not arguments.g1_codes:
+            raise measure.MeasureError("edges in the 0.6 V range need their stop and codes too")
+        if float(arguments.g1_edges.split(",")[0]) <= arguments.stop:
+            raise measure.MeasureError("the edges in the 0.6 V range must follow the stop of the 1.2 V range")
+        low_range = settling(rows, arguments.g1_edges, arguments.g1_stop, arguments.g1_codes, LSB_V / 2)
+        emit({name.replace("_ns", "_g1_ns").replace("_mv", "_g1_mv"): value for name, value in low_range.items()})
+
+
+def settling(rows, edges_text, stop, codes_text, lsb):
     times = [row[0] for row in rows]
     out = [row[1] for row in rows]
     vref = [row[3] for row in rows]
     try:
-        edges = [float(edge) for edge in arguments.edges.split(",")]
+        edges = [float(edge) for edge in edges_text.split(",")]
     except ValueError as error:
-        raise measure.MeasureError(f"can't read the edges '{arguments.edges}'") from error
-    if len(edges) < 2 or any(later <= earlier for earlier, later in zip(edges, edges[1:])) or arguments.stop <= edges[-1]:
-        raise measure.MeasureError(f"edges {arguments.edges} and stop {arguments.stop:g} must rise, with two edges at least")
+        raise measure.MeasureError(f"can't read the edges '{edges_text}'") from error
+    if len(edges) < 2 or any(later <= earlier for earlier, later in zip(edges, edges[1:])) or stop <= edges[-1]:
+        raise measure.MeasureError(f"edges {edges_text} and stop {stop:g} must rise, with two edges at least")
 
     def final_before(moment, values):
         settled = [value for time, value in zip(times, values) if moment - 20e-9 <= time < moment]
@@ -106,32 +120,32 @@ def settling_figures(arguments):
         return [pair[0] for pair in pairs], [pair[1] for pair in pairs]
 
     try:
-        codes = [int(code) for code in arguments.codes.split(",")]
+        codes = [int(code) for code in codes_text.split(",")]
     except ValueError as error:
-        raise measure.MeasureError(f"can't read the codes '{arguments.codes}'") from error
+        raise measure.MeasureError(f"can't read the codes '{codes_text}'") from error
     if len(codes) != len(edges) + 1 or any(not 0 <= code <= 255 for code in codes) or any(a == b for a, b in zip(codes, codes[1:])):
-        raise measure.MeasureError(f"codes {arguments.codes} must give the code before the first edge and a new code after each")
+        raise measure.MeasureError(f"codes {codes_text} must give the code before the first edge and a new code after each")
 
     # judge every edge against the level just before the next one
-    ends = edges[1:] + [arguments.stop]
+    ends = edges[1:] + [stop]
     settle, overshoot, recovery, excursion = [], [], [], []
     initial = final_before(edges[0], out)
-    check_level(initial, codes[0], edges[0])
+    check_level(initial, codes[0], edges[0], lsb)
     for edge, end, before, after in zip(edges, ends, codes, codes[1:]):
         out_final, ref_final = final_before(end, out), final_before(end, vref)
-        check_level(out_final, after, end)
+        check_level(out_final, after, end, lsb)
         if (out_final - initial) * (after - before) <= 0:
             raise measure.MeasureError(f"OUT moves from {initial:.4f} to {out_final:.4f} V on the step from code {before} to {after}")
         initial = out_final
         edge_t, edge_out = window(edge, end, out)
         ref_t, ref_v = window(edge, end, vref)
-        settle.append(measure.settling_time(edge_t, edge_out, edge, out_final, LSB_V / 2))
+        settle.append(measure.settling_time(edge_t, edge_out, edge, out_final, lsb / 2))
         overshoot.append(measure.overshoot(edge_t, edge_out, edge, edge_t[-1], final_before(edge, out), out_final))
         recovery.append(measure.settling_time(ref_t, ref_v, edge, ref_final, LSB_V / 4))
         excursion.append(measure.excursion(ref_t, ref_v, edge, ref_t[-1], ref_final))
-    emit({"rise_ns": 1e9 * settle[0], "fall_ns": 1e9 * settle[1],
-          "overshoot_mv": 1e3 * max(overshoot), "vref_recovery_ns": 1e9 * max(recovery),
-          "vref_excursion_mv": 1e3 * max(excursion)})
+    return {"rise_ns": 1e9 * settle[0], "fall_ns": 1e9 * settle[1],
+            "overshoot_mv": 1e3 * max(overshoot), "vref_recovery_ns": 1e9 * max(recovery),
+            "vref_excursion_mv": 1e3 * max(excursion)}
 
 
 # A settled level must lie within 5% of full scale of its code's ideal level. That holds a trimmed part
@@ -139,19 +153,25 @@ def settling_figures(arguments):
 LEVEL_TOLERANCE_V = 0.06
 
 
-def check_level(value, code, moment):
-    if abs(value - code * LSB_V) > LEVEL_TOLERANCE_V:
+def check_level(value, code, moment, lsb=LSB_V):
+    if abs(value - code * lsb) > LEVEL_TOLERANCE_V:
         raise measure.MeasureError(f"OUT reads {value:.4f} V before {moment:g} s, not within {1e3 * LEVEL_TOLERANCE_V:.0f} mV "
-                                   f"of code {code} at {code * LSB_V:.4f} V")
+                                   f"of code {code} at {code * lsb:.4f} V")
 
 
 def function_figures(arguments):
+    """Figures of the 1.2 V range under their own names, and of the 0.6 V range with g1 in them."""
     rows = measure.read_table(folder() / arguments.file, 4)
-    emit(function_error(staircase(rows, sequence.FUNCTION)))
+    readings = staircase(rows, sequence.FUNCTION)
+    high = 1 << sequence.RANGE_BIT
+    emit(function_error({code: value for code, value in readings.items() if code < high}))
+    low_range = function_error({code - high: value for code, value in readings.items() if code >= high})
+    emit({name.replace("_lsb", "_g1_lsb").replace("_mv", "_g1_mv").replace("_v", "_g1_v"): value for name, value in low_range.items()})
     emit(glitches(rows, sequence.FUNCTION, sequence.CARRIES))
+    emit(glitches(rows, sequence.FUNCTION, sequence.RANGE_CARRIES, lsb=LSB_V / 2, tag="_g1"))
 
 
-def glitches(rows, steps, carries):
+def glitches(rows, steps, carries, lsb=LSB_V, tag=""):
     """OUT outside the band between the levels before and after each carry, and VREF's largest move from its level before it.
 
     The peak is in LSB, the impulse (the area outside the band) in mV ns and VREF in mV; the worst of each is printed too.
@@ -169,7 +189,7 @@ def glitches(rows, steps, carries):
             raise measure.MeasureError(f"no samples just before {end:g} s")
         return sum(settled) / len(settled)
 
-    results, worst = {}, {"glitch_peak_lsb": 0.0, "glitch_impulse_mvns": 0.0, "glitch_vref_mv": 0.0}
+    results, worst = {}, {f"glitch{tag}_peak_lsb": 0.0, f"glitch{tag}_impulse_mvns": 0.0, f"glitch{tag}_vref_mv": 0.0}
     for previous, code, start, end in edges:
         low, high = sorted((level(out, start), level(out, end)))
         window = [(time, value, ref) for time, value, ref in zip(times, out, vref) if start <= time < end]
@@ -179,12 +199,12 @@ def glitches(rows, steps, carries):
         impulse = sum(0.5 * (first + second) * (later[0] - earlier[0])
                       for first, second, earlier, later in zip(outside, outside[1:], window, window[1:]))
         ref_before = level(vref, start)
-        name = f"glitch_{previous}_{code}"
-        found = {"peak_lsb": max(outside) / LSB_V, "impulse_mvns": 1e12 * impulse,
+        name = f"glitch{tag}_{previous & 255}_{code & 255}"
+        found = {"peak_lsb": max(outside) / lsb, "impulse_mvns": 1e12 * impulse,
                  "vref_mv": 1e3 * max(abs(ref - ref_before) for _, _, ref in window)}
         for key, value in found.items():
             results[f"{name}_{key}"] = value
-            worst[f"glitch_{key}"] = max(worst[f"glitch_{key}"], value)
+            worst[f"glitch{tag}_{key}"] = max(worst[f"glitch{tag}_{key}"], value)
     return {**results, **worst}
 
 
@@ -217,9 +237,10 @@ def startup_figures(arguments):
 
 
 # loops of the stability bench: the reference loop at ladder codes 0, 85 and 255, the output loop at 8, 85
-# and 255, each at trim codes 0, 31 and 63
+# and 255, each at trim codes 0, 31 and 63, and the output loop in the 0.6 V range (outg1) at the trimmed codes
 STABILITY_LOOPS = tuple(f"{loop}_t{trim}_c{code}" for trim in (0, 31, 63)
-                        for loop, codes in (("ref", (0, 85, 255)), ("out", (8, 85, 255))) for code in codes)
+                        for loop, codes in (("ref", (0, 85, 255)), ("out", (8, 85, 255))) for code in codes) + \
+    tuple(f"outg1_c{code}" for code in (8, 255))
 
 
 def stability_figures(arguments):
@@ -279,8 +300,12 @@ def state_figures(arguments):
     vrefs = []
     for row in rows:
         code, vref, output, gates = row[1], row[2], row[3], row[4:]
+        # a code from 256 up is a point in the 0.6 V range, where OUT is VREF code / 256
+        gain = 2
+        if code >= 256:
+            code, gain = code - 256, 1
         worst_gate = max(min(abs(value), abs(supply - value)) for value in gates)
-        error = abs(output - 2 * vref * code / 256)
+        error = abs(output - gain * vref * code / 256)
         if worst_gate > GATE_LIMIT_V or not VREF_RANGE_V[0] <= vref <= VREF_RANGE_V[1] or error > OUT_LIMIT_V:
             raise measure.MeasureError(f"an operating point at code {code:g} is not the working one: a switch gate "
                                        f"{1e3 * worst_gate:.0f} mV from its rail, VREF {vref:.4f} V, OUT {output:.4f} V")
@@ -303,11 +328,15 @@ def main(argv=None):
         for option, default in values.items():
             sub.add_argument(f"--{option}", type=type(default), default=default)
         sub.set_defaults(run=run)
+        return sub
 
     command("linearity", linearity_figures, "linearity.txt")
     command("ladder", ladder_figures, "ladder.txt")
     command("function", function_figures, "function.txt")
-    command("settling", settling_figures, "settling.txt", times=("stop",), edges="", codes="")
+    settle = command("settling", settling_figures, "settling.txt", times=("stop",), edges="", codes="")
+    settle.add_argument("--g1-edges", default="")
+    settle.add_argument("--g1-stop", type=float, default=None)
+    settle.add_argument("--g1-codes", default="")
     command("startup", startup_figures, "startup.txt", times=("down", "release"), final="startup_final.txt", expect=0.6, tolerance=0.03)
     command("stability", stability_figures, loops=",".join(STABILITY_LOOPS), state="state.txt")
     command("state", state_figures, "state.txt")

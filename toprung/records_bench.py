@@ -45,10 +45,32 @@ def trim_levels(code, supply):
     return [f"alter vt{bit} dc = {supply * ((code >> bit) & 1):.6g}" for bit in range(6)]
 
 
-def model_trim(folder, parameters):
-    """The production trim on the model: code 255 read at every trim code at 1.8 V and 27 C."""
+def offset_levels(code, supply):
+    return [f"alter vo{bit} dc = {supply * ((code >> bit) & 1):.6g}" for bit in range(5)]
+
+
+def code_levels(code, supply):
+    return [f"alter vcode dc = {code}"]
+
+
+def model_offsets(folder, parameters):
+    """The offset sweep of the production trim on the model: codes 16 and 255 at every offset code, gain code 32."""
     control = [f"alter vsup dc = {TRIM_SUPPLY_V}", f"option temp = {TRIM_TEMP_C:g}",
-               *[f"alter vf{bit} dc = {TRIM_SUPPLY_V}" for bit in range(8)]]
+               *trim_levels(trim.GAIN_UNTRIMMED_CODE, TRIM_SUPPLY_V)]
+    for offset in range(trim.OFFSET_CODES):
+        control += offset_levels(offset, TRIM_SUPPLY_V)
+        for code in (trim.LOW_CODE, trim.HIGH_CODE):
+            control += [f"alter vcode dc = {code}", "op", *show(f"offset_out{offset}_{code}", "v(out)")]
+    text = simulate(folder, "model_offsets", "\n".join(device_deck(model_device(parameters))), "\n".join(control), TITLE)
+    names = [f"out{offset}_{code}" for offset in range(trim.OFFSET_CODES) for code in (trim.LOW_CODE, trim.HIGH_CODE)]
+    found = model_bench.readings(text, "offset", names)
+    return {offset: (found[f"out{offset}_{trim.LOW_CODE}"], found[f"out{offset}_{trim.HIGH_CODE}"]) for offset in range(trim.OFFSET_CODES)}
+
+
+def model_trim(folder, parameters, offset_code):
+    """The gain sweep of the production trim on the model: code 255 read at every trim code at 1.8 V and 27 C."""
+    control = [f"alter vsup dc = {TRIM_SUPPLY_V}", f"option temp = {TRIM_TEMP_C:g}", "alter vcode dc = 255",
+               *offset_levels(offset_code, TRIM_SUPPLY_V)]
     for code in range(trim.CODES):
         control += [*trim_levels(code, TRIM_SUPPLY_V), "op", *show(f"trim_out{code}", "v(out)")]
     text = simulate(folder, "model_trim", "\n".join(device_deck(model_device(parameters))), "\n".join(control), TITLE)
@@ -56,9 +78,10 @@ def model_trim(folder, parameters):
     return {code: found[f"out{code}"] for code in range(trim.CODES)}
 
 
-def model_judged(folder, parameters, code, corner_temp, corner_supply):
-    """The trimmed model at the corner: every DAC code at 27 C, then code 255 over temperature."""
-    control = [f"alter vsup dc = {corner_supply:g}", *trim_levels(code, corner_supply),
+def model_judged(folder, parameters, codes, corner_temp, corner_supply):
+    """The trimmed model at the corner's supply: every DAC code at 27 C, then code 255 over temperature."""
+    code, offset_code = codes
+    control = [f"alter vsup dc = {corner_supply:g}", *trim_levels(code, corner_supply), *offset_levels(offset_code, corner_supply),
                f"option temp = {TRIM_TEMP_C:g}", "dc vcode 0 255 1", "wrdata model_codes.txt v(out)",
                "alter vcode dc = 255", f"dc temp {FIRST_TEMP_C} {LAST_TEMP_C} {TEMP_STEP_C}", "wrdata model_temperatures.txt v(out)",
                f"option temp = {corner_temp:g}"]
@@ -98,18 +121,21 @@ def draw():
     parameters, vref = fitted(folder, corner_temp, corner_supply)
     print(f"draw fitted, VREF {vref:.6f} V at trim code {model_bench.NOMINAL_TRIM}", flush=True)
 
-    readings = model_trim(folder, parameters)
+    offsets = model_offsets(folder, parameters)
     try:
-        choice = trim.choose(readings, TRIM_SUPPLY_V)
+        offset = trim.choose_offset(offsets)
+        offset, choice = trim.two_point(offsets, model_trim(folder, parameters, offset.code), TRIM_SUPPLY_V)
     except trim.TrimError as refusal:
         print(f"trim refused: {refusal}")
         print("trim_accepted = 0")
         print(f"vref_v = {vref:.7g}")
         return 0
-    codes, temps = model_judged(folder, parameters, choice.code, corner_temp, corner_supply)
+    codes, temps = model_judged(folder, parameters, (choice.code, offset.code), corner_temp, corner_supply)
     result = linearity.analyse(codes)
     print("trim_accepted = 1")
     print(f"trim_code = {choice.code}")
+    print(f"offset_code = {offset.code}")
+    print(f"intercept_mv = {1e3 * offset.intercept:.5g}")
     print(f"fs_error_pct = {fs_error_pct(codes[255]):.5g}")
     print(f"fs_drift_pct = {drift_pct(codes[255], temps):.5g}")
     for name, value in linearity.figures(result).items():
@@ -129,17 +155,18 @@ def temperature():
 
     results = {}
     model_bench.trim_bench.write_top_level(folder)
-    transistors = [".include toprung_dac.sp", "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 pd out toprung_dac"]
+    transistors = [".include toprung_dac.sp", "XDUT vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 o0 o1 o2 o3 o4 g pd out toprung_dac"]
     for name, device in (("model", model_device(parameters)), ("transistors", transistors)):
         # keep the corner's supply, read code 255 at 27 C, then sweep temperature
         more = [f"option temp = {TRIM_TEMP_C:g}", "op", *show(f"{name}_reference", "v(out)"),
                 f"dc temp {FIRST_TEMP_C} {LAST_TEMP_C} {TEMP_STEP_C}", f"wrdata {name}_temperatures.txt v(out)",
                 f"option temp = {corner_temp:g}"]
-        code, values = model_bench.trimmed_run(folder, name, device, more, ("out", "reference"))
+        (code, offset_code), values = model_bench.trimmed_run(folder, name, device, more, ("out", "reference"))
         reference = values["reference"]
         volts = column(folder / f"{name}_temperatures.txt", len(temperatures()), FIRST_TEMP_C, TEMP_STEP_C)
         results[name] = (code, volts, reference)
-        print(f"{name} trimmed to code {code}", flush=True)
+        print(f"{name} trimmed to gain code {code} and offset code {offset_code}", flush=True)
+        print(f"{name}_offset_code = {offset_code}")
 
     for name, (code, volts, reference) in results.items():
         print(f"{name}_trim_code = {code}")

@@ -18,7 +18,7 @@ class Sequence:
     # codes held for their own times ahead of the sequence, as (code, seconds)
     lead: tuple = ()
     # a step that moves this bit or a higher one dwells for slow_dwell_s instead
-    slow_bit: int = 8
+    slow_bit: int = 32
     slow_dwell_s: float = 0.0
 
     def schedule(self):
@@ -81,9 +81,13 @@ class Sequence:
 
 
 # The function sequence ends with the other direction of each major carry, so that every carry is taken both ways.
+# It runs in the 1.2 V range and then again in the 0.6 V range, which a step code marks with bit 8 (pin G).
+RANGE_BIT = 8
 CARRIES = ((63, 64), (127, 128), (191, 192))
-FUNCTION = Sequence(codes=(0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100,
-                           63, 64, 192, 191, 128, 127),
+RANGE_CARRIES = tuple((low | 1 << RANGE_BIT, high | 1 << RANGE_BIT) for low, high in CARRIES)
+FUNCTION_CODES = (0, 8, 255, 127, 128, 16, 64, 63, 85, 170, 129, 191, 192, 32, 31, 223, 224, 254, 4, 100,
+                  63, 64, 192, 191, 128, 127)
+FUNCTION = Sequence(codes=FUNCTION_CODES + tuple(code | 1 << RANGE_BIT for code in FUNCTION_CODES),
                     dwell_s=1.0e-6, edge_s=1.0e-9, read_s=20e-9, step_s=10e-9)
 
 
@@ -109,3 +113,20 @@ LINEARITY = Sequence(codes=gray(256), dwell_s=0.5e-6, edge_s=10e-9, read_s=20e-9
 
 # every trim code in turn at code 255, for the trim testbench's readings, with the earlier 2 ns edges
 TRIM = Sequence(codes=tuple(range(64)), dwell_s=0.5e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE)
+
+CODE_SHIFT = 5
+
+
+def offset_sweep():
+    """Codes 16 and 255 at every offset code, as code << 5 | offset code.
+
+    Every offset code is read at code 16 going up and at code 255 coming down, so the code crosses
+    the range once, because each crossing costs far more simulation time than an offset step.
+    """
+    return tuple(16 << CODE_SHIFT | offset for offset in range(32)) + \
+        tuple(255 << CODE_SHIFT | offset for offset in reversed(range(32)))
+
+
+# the offset sweep of the trim testbench, with the earlier 2 ns edges; the step into code 255 dwells 2 us
+OFFSET = Sequence(codes=offset_sweep(), dwell_s=1e-6, edge_s=2e-9, read_s=20e-9, step_s=100e-9, options=STAIRCASE,
+                  slow_bit=CODE_SHIFT + 7, slow_dwell_s=2e-6)
