@@ -93,14 +93,14 @@ def corner_words():
     raise RuntimeError(f"{CONFIG} has no corner {CORNER}")
 
 
-def settling_edges():
-    """The first two code edges of the settling bench, as its post command lists them."""
+def settling_edges(option="--edges"):
+    """The first two code edges of the settling bench in one range, as its post command lists them."""
     with open(ROOT / CONFIG, "rb") as handle:
         benches = tomllib.load(handle)["bench"]
     command = next(bench.get("post", "") for bench in benches if bench["name"] == "settling")
-    match = re.search(r"--edges ([-+.\de,]+)", command)
+    match = re.search(rf"{option} ([-+.\de,]+)", command)
     if not match:
-        raise RuntimeError(f"the settling bench in {CONFIG} lists no --edges")
+        raise RuntimeError(f"the settling bench in {CONFIG} lists no {option}")
     edges = [float(edge) for edge in match[1].split(",")]
     return edges[0], edges[1]
 
@@ -126,20 +126,26 @@ def plot_linearity(source):
     rows = measure.read_table(run_folder("linearity") / "linearity.txt", 2)
     readings = post.staircase(rows, sequence.LINEARITY)
     result = linearity.analyse([readings[code] for code in range(linearity.CODES)])
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE_IN, sharex=True)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=SIZE_IN, sharex=True)
     top.step(range(linearity.LOW_CODE + 1, linearity.CODES), result.dnl_lsb, where="mid", color="tab:blue", linewidth=0.9)
     top.set_ylabel("DNL (LSB)")
-    top.set_title(f"Largest |DNL| {result.dnl_max:.4f} LSB, largest |INL| {result.inl_max:.4f} LSB, codes 8 to 255", fontsize=10)
-    bottom.plot(range(linearity.LOW_CODE, linearity.CODES), result.inl_lsb, color="tab:red", linewidth=0.9)
-    bottom.set_ylabel("INL (LSB)")
+    top.set_title(f"Largest |DNL| {result.dnl_max:.4f} LSB, largest |INL| {result.inl_max:.4f} LSB, codes 8 to 255, "
+                  f"TUE {result.tue_lsb:.2f} LSB", fontsize=10)
+    middle.plot(range(linearity.LOW_CODE, linearity.CODES), result.inl_lsb, color="tab:red", linewidth=0.9)
+    middle.set_ylabel("INL (LSB)")
+    ideal = linearity.RANGE_V / linearity.CODES
+    bottom.plot(range(linearity.CODES), [(readings[code] - code * ideal) / ideal for code in range(linearity.CODES)],
+                color="tab:purple", linewidth=0.9)
+    bottom.set_ylabel("Unadjusted\nerror (LSB)")
     bottom.set_xlabel("Code")
     bottom.set_xlim(0, 255)
-    for axis in (top, bottom):
+    for axis in (top, middle, bottom):
         axis.grid(True, color="0.85")
         axis.axhline(0, color="0.5", linewidth=0.6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "linearity.png", source)
-    return {"dnl": result.dnl_max, "inl": result.inl_max, "offset_mv": 1e3 * result.offset_v, "fs_v": result.full_scale_v}
+    return {"dnl": result.dnl_max, "inl": result.inl_max, "tue": result.tue_lsb, "offset_mv": 1e3 * result.offset_v,
+            "fs_v": result.full_scale_v}
 
 
 # Full scale against temperature
@@ -184,35 +190,34 @@ def plot_settling(source):
     times = np.array([row[0] for row in rows])
     out = np.array([row[1] for row in rows])
     vref = np.array([row[3] for row in rows])
-    edge, next_edge = settling_edges()
-    before = (times >= edge - 20e-9) & (times < edge)
-    final_window = (times >= next_edge - 20e-9) & (times < next_edge)
-    out_final, vref_final = out[final_window].mean(), vref[final_window].mean()
-    step = (times >= edge) & (times < next_edge)
-    settle = measure.settling_time(list(times[step]), list(out[step]), edge, out_final, LSB_V / 2)
-
-    shown = (times >= edge - 100e-9) & (times <= edge + 600e-9)
-    nanoseconds = 1e9 * (times[shown] - edge)
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=SIZE_IN, sharex=True, gridspec_kw={"height_ratios": [2, 1.4, 1.4]})
-    upper.plot(nanoseconds, out[shown], color="tab:blue")
+    results = {}
+    for option, lsb, name, color in (("--edges", LSB_V, "1.2 V range", "tab:blue"), ("--g1-edges", LSB_V / 2, "0.6 V range", "tab:orange")):
+        edge, next_edge = settling_edges(option)
+        final_window = (times >= next_edge - 20e-9) & (times < next_edge)
+        out_final, vref_final = out[final_window].mean(), vref[final_window].mean()
+        step = (times >= edge) & (times < next_edge)
+        settle = measure.settling_time(list(times[step]), list(out[step]), edge, out_final, lsb / 2)
+        shown = (times >= edge - 100e-9) & (times <= edge + 600e-9)
+        nanoseconds = 1e9 * (times[shown] - edge)
+        upper.plot(nanoseconds, out[shown], color=color, label=f"{name}, within 0.5 LSB after {1e9 * settle:.0f} ns")
+        middle.plot(nanoseconds, np.clip((out[shown] - out_final) / lsb, -4, 4), color=color)
+        middle.axvline(1e9 * settle, color=color, linewidth=0.8)
+        lower.plot(nanoseconds, 1e3 * (vref[shown] - vref_final), color=color)
+        results[name] = {"settle_ns": 1e9 * settle, "vref_mv": 1e3 * np.abs(vref[step] - vref_final).max()}
     upper.set_ylabel("OUT (V)")
-    upper.set_title(f"Code 0 to 255 at 0 ns: OUT within 0.5 LSB after {1e9 * settle:.0f} ns, "
-                    f"from {out[before].mean() * 1e3:.1f} mV to {out_final:.4f} V", fontsize=10)
-    error = np.clip((out[shown] - out_final) / LSB_V, -4, 4)
-    middle.plot(nanoseconds, error, color="tab:blue")
+    upper.set_title("Code 0 (held 2 us) to 255 at 0 ns in each range", fontsize=10)
+    upper.legend(fontsize=8)
     middle.axhspan(-0.5, 0.5, color="tab:green", alpha=0.15)
-    middle.axvline(1e9 * settle, color="tab:green", linewidth=0.8)
     middle.set_ylim(-4.2, 4.2)
-    middle.set_ylabel("OUT error\n(LSB, clipped)")
-    lower.plot(nanoseconds, 1e3 * (vref[shown] - vref_final), color="tab:red")
-    lower.set_ylabel(f"VREF - {vref_final:.4f} V\n(mV)")
+    middle.set_ylabel("OUT error (LSB of\nthe range, clipped)")
+    lower.set_ylabel("VREF change\n(mV)")
     lower.set_xlabel("Time from the code edge (ns)")
     for axis in (upper, middle, lower):
         axis.grid(True, color="0.85")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "settling.png", source)
-    excursion = np.abs(vref[step] - vref_final).max()
-    return {"settle_ns": 1e9 * settle, "vref_mv": 1e3 * excursion}
+    return results
 
 
 # Supply rejection
@@ -276,6 +281,9 @@ def plot_stability(source):
         axes[1][column].axvline(worst_crossing, color="tab:red", linewidth=0.6, linestyle=":")
         axes[1][column].set_xlabel("Frequency (Hz)")
         summary[loop] = (worst_margin, worst_crossing, trim, code)
+    low_range = [(measure.phase_margin(frequencies, gains), name) for name, frequencies, gains in loop_cases("outg1")]
+    (margin, crossing), name = min(low_range, key=lambda entry: entry[0][0])
+    summary["outg1"] = (margin, crossing, re.fullmatch(r"outg1_c(\d+)", name)[1])
     axes[0][0].set_ylabel("Loop gain (dB)")
     axes[1][0].set_ylabel("Phase (deg)")
     for axis in axes.flat:
@@ -291,17 +299,21 @@ def captions(results, run):
     dnl, drift, settling, psrr, loops = (results[name] for name in ("linearity", "drift", "settling", "psrr", "stability"))
     ref, out = loops["ref"], loops["out"]
     entries = [
-        ("linearity.png", "DNL and INL against code",
-         f"DNL and INL against the endpoint line through codes 8 and 255, from the linearity bench ({run}). "
-         f"The largest |DNL| is {dnl['dnl']:.4f} LSB and the largest |INL| {dnl['inl']:.4f} LSB. "
+        ("linearity.png", "DNL, INL and unadjusted error against code",
+         f"DNL and INL against the endpoint line through codes 8 and 255, and the error of every code against "
+         f"code x 1.2 V / 256 after both trims, from the linearity bench ({run}). "
+         f"The largest |DNL| is {dnl['dnl']:.4f} LSB, the largest |INL| {dnl['inl']:.4f} LSB and the TUE {dnl['tue']:.2f} LSB, "
+         "most of it the intercept of +0.5 LSB that the offset trim aims at. "
          "These are systematic errors only, because the run has no mismatch."),
         ("drift.png", "Full scale against temperature",
          f"Change of full scale from its value at 27 C, from the drift bench ({run}). "
          f"The part is trimmed at 27 C (trim code {drift['code']}, FS {drift['fs_27_v']:.4f} V) and then swept from -40 to 125 C, "
          f"where it moves by at most {drift['drift_pct']:+.2f}%. The dashed curves force trim codes 0, 31 and 63."),
-        ("settling.png", "Step from code 0 to 255",
-         f"OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF, from the settling bench ({run}). "
-         f"OUT stays within 0.5 LSB after {settling['settle_ns']:.0f} ns, and VREF moves by at most {settling['vref_mv']:.0f} mV on this edge."),
+        ("settling.png", "Step from code 0 to 255 in both ranges",
+         f"OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF in each range, "
+         f"from the settling bench ({run}). OUT stays within 0.5 LSB of its range after "
+         f"{settling['1.2 V range']['settle_ns']:.0f} ns in the 1.2 V range and {settling['0.6 V range']['settle_ns']:.0f} ns "
+         f"in the 0.6 V range, and VREF moves by at most {max(entry['vref_mv'] for entry in settling.values()):.0f} mV on these edges."),
         ("psrr.png", "Supply rejection against frequency",
          f"Rejection of a small signal on VDD at OUT, code 128, from the psrr bench ({run}): "
          f"{psrr['dc_db']:.1f} dB at DC and {psrr['mhz_db']:.1f} dB at 1 MHz."),
@@ -309,7 +321,9 @@ def captions(results, run):
          f"Loop gain of the reference buffer and of the output buffer, each broken where all of its feedback crosses, "
          f"from the stability bench ({run}). The worst case of each loop is drawn in red: "
          f"{ref[0]:.1f} deg at {ref[1] / 1e6:.1f} MHz for the reference loop (trim code {ref[2]}, ladder code {ref[3]}) and "
-         f"{out[0]:.1f} deg at {out[1] / 1e6:.1f} MHz for the output loop (trim code {out[2]}, ladder code {out[3]})."),
+         f"{out[0]:.1f} deg at {out[1] / 1e6:.1f} MHz for the output loop (trim code {out[2]}, ladder code {out[3]}). "
+         f"In the 0.6 V range, not drawn, the output loop has {loops['outg1'][0]:.1f} deg at {loops['outg1'][1] / 1e6:.1f} MHz "
+         f"(trimmed codes, ladder code {loops['outg1'][2]})."),
         ("r2r_ladder_layout.png", "Ladder core layout",
          "The drawn ladder core (resistor array with its ring of dummies, and the 18 switches), "
          "plotted by layout/plot_r2r_ladder.py from the GDS that layout/r2r_ladder.py draws."),

@@ -1,6 +1,6 @@
 # toprung datasheet
 
-toprung is an 8-bit voltage-output DAC for SKY130, delivered as a hard macro for analog use beside digital logic. You use it to set offset-correction and threshold voltages in a sensor interface. It drives 0 to 1.195 V in steps of 4.6875 mV into a load of 10 kOhm and 10 pF, from a 1.62 to 1.98 V supply and from -40 to 125 C, after a single gain trim at 27 C. The macro contains its own resistorless sub-threshold MOS reference, so it needs no external reference, bias current or clock. A reference buffer sets VREF = 0.600 V on a res_high_po R-2R ladder, and an output buffer with a gain of 2 drives OUT. The code, the gain trim and the power-down input are static CMOS pins, and the macro holds no register.
+toprung is an 8-bit voltage-output DAC for SKY130, delivered as a hard macro for analog use beside digital logic. You use it to set offset-correction and threshold voltages in a sensor interface. It drives 0 to 1.195 V in steps of 4.6875 mV, or 0 to 0.598 V in steps of 2.34375 mV, into a load of 10 kOhm and 10 pF, from a 1.62 to 1.98 V supply and from -40 to 125 C, after a single offset and gain trim at 27 C. The macro contains its own resistorless sub-threshold MOS reference, so it needs no external reference, bias current or clock. A reference buffer sets VREF = 0.600 V on a res_high_po R-2R ladder, and an output buffer with a gain of 2, or 1 in the 0.6 V range, drives OUT. The code, the two trims, the range and the power-down input are static CMOS pins, and the macro holds no register.
 
 Every figure in this datasheet comes from ngspice simulation of the transistor-level circuit with junction areas and estimated wire loads, except the yield over mismatch, which comes from the Verilog-A model and says so. Each figure names the run that made it and whether the R-2R ladder was simulated as its schematic or as extracted from its layout. Only capacitance is extracted from the ladder's layout, so a DC figure of the extracted ladder (DNL, INL, full scale) equals the schematic's to every digit. The wire resistance of the drawn tracks, computed from their geometry, adds 0.004 LSB of DNL and 0.011 LSB of INL. No part has been measured on silicon. Only the ladder core is drawn so far (the last figure), and the other blocks have no layout yet, so the macro has no outline or pin placement.
 
@@ -10,16 +10,29 @@ Every figure in this datasheet comes from ngspice simulation of the transistor-l
 |---|---|---|
 | D[7:0] | input | Code, D7 is the MSB. CMOS levels of the macro's own supply |
 | T[5:0] | input | Gain trim code. 0 gives about -15% and 63 about +15% of gain, and gain rises with the code |
+| O[4:0] | input | Offset trim code, offset binary. 16 adds nothing, each step moves OUT by about 1.5 mV, and OUT rises with the code |
+| G | input | Range. 0 gives 0 to 1.195 V, 1 gives 0 to 0.598 V |
 | PD | input | 1 powers the macro down and pulls OUT to VSS, 0 runs it |
-| OUT | output | 0 to 1.195 V into 10 kOhm and 10 pF to VSS |
+| OUT | output | The range's voltage into 10 kOhm and 10 pF to VSS |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | Ground, also the return of the load |
 
-The inputs drive transistor gates only, so they draw no DC current. The testbenches drive them through 1 kOhm with edges of 1 to 2 ns. T[5:0] and PD must be held by your own logic, for example by trim fuses or a register, because the macro does not store them.
+The inputs drive transistor gates only, so they draw no DC current. The testbenches drive them through 1 kOhm with edges of 1 to 2 ns. T[5:0], O[4:0], G and PD must be held by your own logic, for example by trim fuses or a register, because the macro does not store them.
+
+## Modes
+
+| PD | G | O[4:0] | OUT |
+|---|---|---|---|
+| 0 | 0 | trimmed code | code x 1.200 V / 256, LSB 4.6875 mV |
+| 0 | 1 | trimmed code | code x 0.600 V / 256, LSB 2.34375 mV |
+| 0 | either | 16 | untrimmed offset, about ±5 mV at OUT (sigma) |
+| 1 | either | any | pulled to VSS, supply current in nanoamps |
+
+G selects which tap of the output buffer's input divider feeds the buffer, so both ranges share one feedback network, one loop and one compensation, and the ratio of the ranges rests on matched resistor units. The offset trim acts at the buffer's input, so the same trim codes serve both ranges. Trim in the 1.2 V range, and switch G afterwards as often as you need. A change of G is a code change for the output, which settles like a step of the code.
 
 ## Transfer function
 
-OUT is the code times a full scale FS of 1.200 V divided by 256, so code 255 gives 1.1953 V once the macro is trimmed. FS is defined as 256 V(255) / 255, so an output offset counts as full-scale error and the trim removes it at code 255.
+OUT is the code times a full scale FS of 1.200 V divided by 256 in the 1.2 V range, so code 255 gives 1.1953 V once the macro is trimmed, and the code times 0.600 V divided by 256 in the 0.6 V range. FS is defined as 256 V(255) / 255, so an output offset counts as full-scale error. The offset trim sets the intercept at code 0 to +0.5 LSB of the 1.2 V range (+2.34 mV), and the gain trim then sets FS at code 255, so the residual error is largest at the ends of the range. The total unadjusted error (TUE) is the largest error of any code against code x 1.200 V / 256 (or 0.600 V) after both trims, at the supply and temperature of use.
 
 Linearity is judged against the endpoint line through codes 8 and 255. Codes 0 to 7 lie within 37.5 mV of VSS, where an output offset of either sign can hold OUT on the rail, so their error is reported apart and is not part of DNL or INL.
 
@@ -107,10 +120,12 @@ Every part is trimmed once on the tester, at 27 C and 1.8 V in the 1.2 V range (
 
 | Trim | Codes | Untrimmed code | Step | Step accepted by the trim |
 |---|---|---|---|---|
-| O[4:0], offset | 0 to 31, offset binary, OUT rises with the code | 16, which adds nothing | about 1.8 mV at OUT | 0.9 to 2.7 mV |
+| O[4:0], offset | 0 to 31, offset binary, OUT rises with the code | 16, which adds nothing | 1.34 to 1.73 mV at OUT | 0.9 to 2.7 mV |
 | T[5:0], gain | 0 to 63, gain rises with the code | 32 | 0.415% to 0.558% of FS | 0.3% to 0.7% of FS |
 
-The gain step comes from the trim testbench on the ladder schematic (commit 037fdcb), and it rises with the code because the taps of the trim string are evenly spaced. The same testbench at tt on the extracted ladder (`signoff sim`, no mismatch, commit 48142b5) reads FS from 1.022 V at trim code 0 to 1.382 V at code 63. The offset trim and the range input are not yet part of the transistor-level circuit, so the offset step in the table is the design value and has not been simulated. The testbenches behind the electrical characteristics trim the gain alone, with steps 4 to 7 of the gain sweep below.
+The gain step comes from the trim testbench on the ladder schematic (commit 037fdcb), and it rises with the code because the taps of the trim string are evenly spaced. The same testbench at tt on the extracted ladder (`signoff sim`, no mismatch, commit c009c52) reads FS from 1.021 V at gain code 0 to 1.379 V at code 63, and an intercept from -23.6 mV at offset code 0 to +22.2 mV at code 31. The offset step is the range of out_amp_offset over the five corners without mismatch (commit 96d053f). The offset trim's range is about ±21 mV at ff, 1.98 V, -40 C and ±27 mV at ss, 1.62 V, 125 C, which covers about 3.5 sigma of the untrimmed offset.
+
+The trim testbench runs this whole procedure. Every other testbench finds the same two codes in its own run with fewer readings: the intercept at offset codes 0 and 31, an interpolation between them, and the two codes around the result, which must bracket the target, then the same for the gain at codes 0 and 63.
 
 ### Offset sweep
 
@@ -193,25 +208,25 @@ Each curve below was plotted by scripts/plot_datasheet.py (`make datasheet`) fro
 
 <!-- curves: written by scripts/plot_datasheet.py (make datasheet); do not edit by hand -->
 
-![DNL and INL against code](linearity.png)
+![DNL, INL and unadjusted error against code](linearity.png)
 
-*DNL and INL against the endpoint line through codes 8 and 255, from the linearity bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). The largest |DNL| is 0.0262 LSB and the largest |INL| 0.0285 LSB. These are systematic errors only, because the run has no mismatch.*
+*DNL and INL against the endpoint line through codes 8 and 255, and the error of every code against code x 1.2 V / 256 after both trims, from the linearity bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit c009c52). The largest |DNL| is 0.0099 LSB, the largest |INL| 0.0101 LSB and the TUE 0.64 LSB, most of it the intercept of +0.5 LSB that the offset trim aims at. These are systematic errors only, because the run has no mismatch.*
 
 ![Full scale against temperature](drift.png)
 
-*Change of full scale from its value at 27 C, from the drift bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). The part is trimmed at 27 C (trim code 36, FS 1.2006 V) and then swept from -40 to 125 C, where it moves by at most +0.42%. The dashed curves force trim codes 0, 31 and 63.*
+*Change of full scale from its value at 27 C, from the drift bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit c009c52). The part is trimmed at 27 C (trim code 35, FS 1.1978 V) and then swept from -40 to 125 C, where it moves by at most +0.43%. The dashed curves force trim codes 0, 31 and 63.*
 
-![Step from code 0 to 255](settling.png)
+![Step from code 0 to 255 in both ranges](settling.png)
 
-*OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF, from the settling bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). OUT stays within 0.5 LSB after 157 ns, and VREF moves by at most 65 mV on this edge.*
+*OUT and VREF after a step from code 0 (held 2 us) to code 255 into 10 kOhm and 10 pF in each range, from the settling bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit c009c52). OUT stays within 0.5 LSB of its range after 205 ns in the 1.2 V range and 211 ns in the 0.6 V range, and VREF moves by at most 65 mV on these edges.*
 
 ![Supply rejection against frequency](psrr.png)
 
-*Rejection of a small signal on VDD at OUT, code 128, from the psrr bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea): 54.4 dB at DC and 19.7 dB at 1 MHz.*
+*Rejection of a small signal on VDD at OUT, code 128, from the psrr bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit c009c52): 53.6 dB at DC and 19.6 dB at 1 MHz.*
 
 ![Loop gain and phase of both buffers](stability.png)
 
-*Loop gain of the reference buffer and of the output buffer, each broken where all of its feedback crosses, from the stability bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit 09970ea). The worst case of each loop is drawn in red: 60.4 deg at 7.8 MHz for the reference loop (trim code 0, ladder code 255) and 70.2 deg at 10.0 MHz for the output loop (trim code 63, ladder code 255).*
+*Loop gain of the reference buffer and of the output buffer, each broken where all of its feedback crosses, from the stability bench (`signoff sim` at tt, 1.8 V and 27 C, extracted ladder and the other blocks' schematics, no mismatch, commit c009c52). The worst case of each loop is drawn in red: 60.5 deg at 7.8 MHz for the reference loop (trim code 0, ladder code 255) and 72.4 deg at 9.5 MHz for the output loop (trim code 63, ladder code 255). In the 0.6 V range, not drawn, the output loop has 74.6 deg at 10.1 MHz (trimmed codes, ladder code 255).*
 
 ![Ladder core layout](r2r_ladder_layout.png)
 

@@ -146,6 +146,26 @@ These failures were met on the way:
 
 The diode-side cascode XMC1 had 7 mV of margin at ss_cold. XMNC went from 0.5/4 to 2.9/16, which moves the folding nodes down together at every corner, and XMBC doubled. The margin at ss_cold with the bench's 5 uA bias is 69 mV, 63 to 86 mV over eight mismatch samples, but at ref_core's own 5.67 uA it is 40 mV. Lower folding nodes cost output loop margin at ff_cold, and three sizes were run: XMNC 1.2/4.5 (73 mV, 57.9 deg), 3/16 (47 mV, 60.16 deg) and 2.9/16 (40 mV, 60.51 deg, kept), out_amp_loop at ss_cold with 5.67 uA and at ff_cold. The 0.15 um clamps had also put 1.03 mV of systematic offset on OUT at ff, 1.62 V, 125 C. With L = 1 it reads -0.06 mV.
 
+## Offset trim
+
+out_amp's offset trim is a second PMOS pair (XMA1 and XMA2, 32/1 with a tail of IB) at the main pair's current density, on the same folding nodes. A voltage between its gates AUXP and AUXN moves the input offset by a fifth of that voltage at whatever gm/ID the two pairs share, so the trim corrects a voltage and not a current ratio. The voltage is IB / 64 a unit, steered by each bit to AUXP when set and to AUXN when clear, into two res_high_po resistors to VSS. One more unit always goes to AUXN, so code 16 adds nothing. Nothing is connected to INN.
+
+The correction follows IB x R. With one long resistor IB x R rose 7 to 8% from 27 to 125 C, because ref_core's IB has a minimum near 50 C and the resistor's temperature coefficient is positive, and out_amp_offset read 2.16 mV of drift at ss_hot against the 2.34 mV target. Each resistor is now nine short segments, about 45% of whose resistance is the contact head, which the kit's model gives no temperature coefficient. That brings IB x R within 5 to 6% at both ends (scripts/sweep_offset_trim.py) and the drift to at most 1.65 mV (out_amp_offset, commit 96d053f).
+
+The binary-weighted current units are repeated w=1 instances, never fingers of one device. The kit's pfet model takes its VTH shift from the whole width, so a 16-finger device carried 2.7% more than 16 units at ss_cold and 1.8% less at ff_hot, and the trim's steps at the major carries sat 10% above the mean.
+
+The range and the step of the design targets cannot both hold. Fifteen steps of 1.8 mV make exactly 27 mV, so both hold only with a step of exactly 1.8 mV, and IB x R spreads by about 1.3 times between ss_hot and ff_cold, mostly through the resistor. Every nominal step is kept at or below 1.8 mV, so the range is about ±21 mV at ff_cold and ±27 mV at ss_hot, some 3.5 sigma of the untrimmed offset. A step that does not follow process needs a reference voltage inside out_amp (a new port for VCORE) or a sixth bit.
+
+## 0.6 V range
+
+G selects the tap of the input divider that feeds the hold. The bottom unit of the divider is split into two halves of two units in parallel, so the 1/6 tap sits under the 1/3 tap and the ratio of the ranges rests on four matched units alone. Two 4/0.15 nfet switches pick the tap, and a long-channel buffer of G drives them. The feedback divider stays at 1/6, so the output loop and its compensation are the same in both ranges. The range ratio read 0.50000 within 2 ppm at every corner without mismatch, and 0.5000 with 0.0002 sigma over 30 mismatch draws at tt (out_gain_range, commit 3171401, and ngspice on a copy of its deck). The split arm adds about 0.2 pF to the tap, which slows its settling into the hold's 1 pF by 5 to 9 ns, to at most 92.8 ns at ss_hot, still inside the hold.
+
+The first out_gain_range bench read the range ratio as 0.500002 at tt while both taps were within 0.03 ppm. It had carried the ratios between analyses in ngspice string variables, which keep six digits. It now carries each tap's error in ppm.
+
+## Trim search
+
+Every bench that trims reads the offset first, at gain code 32, on the intercept through codes 16 and 255 at offset codes 0 and 31, interpolates between them and reads the code found and the next one up, which must bracket +0.5 LSB. It then reads code 255 at gain codes 0 and 63, interpolates the reciprocal of the output (the tap ratio falls evenly with the code) and reads the bracketing pair in the same way. Each pair of offset codes is read at code 16, then at code 255 in the reverse order, so the code crosses the range once a pair. A crossing of the whole range behind the hold costs far more simulation time than an offset step. The trim bench's first offset sweep crossed the range 32 times, and a copy of that deck with its offset sources held took 75 s of CPU at tt, so the crossings alone cost that much. Swept once up at code 16 and once down at code 255, the whole trim bench takes 63 s (trim at tt, commit c009c52).
+
 ## Ladder and trim string
 
 The plan asked for 64 geometric taps built from one short device, which cannot both hold. The taps are evenly spaced instead, one unit per step, so every section is the same device and the gain's temperature coefficient does not depend on the trim code. The gain steps then run from 0.41% at code 0 to 0.56% at code 63 (mean 0.48%), inside the trim procedure's window of 0.3% to 0.7%.

@@ -1,5 +1,27 @@
 # Runs
 
+## Sixth round
+
+This round added the offset trim O[4:0] in out_amp, the 0.6 V range pin G in out_gain, the two-point production trim, TUE in the linearity run, the 0.6 V range in the function, settling and stability runs, and the pins in the Verilog-A model.
+
+### Single runs
+
+Single bench runs with `signoff sim` at tt, no mismatch, the extracted ladder, on commit c009c52, CPU seconds of the whole command. They ran beside the whole run of commit 44745f1 (doc/runs.md, Fifth round) and up to two other simulations, on a machine loaded to about 10 runs on 8 cores, so each figure is high against the same run alone.
+
+| Bench | CPU (s) | Before this round | Note |
+|---|---|---|---|
+| linearity | 176 | 119 (step D) | the offset search in the trim search |
+| trim | 63 | 17 (step A) | the offset sweep, then the gain sweep |
+| settling | 180 | 38 (step A) | the 0.6 V range's edges after the 1.2 V range's |
+| function | 114 | 36 (step D, ff_hot) | the sequence again in the 0.6 V range |
+| stability | 140 | 100 (step D) | four ac analyses of the output loop in the 0.6 V range |
+| drift | 228 | | |
+| startup | 67 | 40 (step D, ff_hot) | |
+| model | 64 | 40 (step A) | the block runs at offset codes 0 and 31 and with G high |
+| power | 28 | | |
+| psrr | 24 | 11 (step A) | |
+| out_amp_offset | 11 | | new, out_amp with ref_core's bias |
+
 ## Fifth round
 
 This round added the input hold (deglitch), the Miller-node clamp and lower folding nodes of out_amp, long channels on the logic that stays powered in power-down, a 5 ns start delay in ladder_driver, the carries in the function run, the steps out of code 0 in the linearity run, state records of the AC and DC operating points, and the trim search read from one transient.
