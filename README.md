@@ -1,17 +1,16 @@
 # toprung
 
-toprung is an 8-bit voltage-mode R-2R DAC hard macro for SKY130. It sets offset-correction and threshold voltages in sensor-interface chips, from 0 to 1.195 V (LSB 4.6875 mV) into 10 kOhm and 10 pF, on a 1.62 to 1.98 V supply from -40 to 125 C, after one gain trim at 27 C.
+toprung is an 8-bit voltage-mode R-2R DAC hard macro for SKY130. It sets offset-correction and threshold voltages in sensor-interface chips, from 0 to 1.195 V (LSB 4.6875 mV) or from 0 to 0.598 V (LSB 2.34375 mV) into 10 kOhm and 10 pF, on a 1.62 to 1.98 V supply from -40 to 125 C, after one offset and gain trim at 27 C.
 
-A resistorless sub-threshold MOS reference makes VCORE (about 0.225 V) and the bias currents of both op-amps. The reference buffer amplifies VCORE to VREF = 0.600 V through a tapped res_high_po string, whose 6-bit trim code moves the gain over about ±15%. VREF drives a res_high_po R-2R ladder whose legs are switched between VREF and VSS by the code. The output buffer takes one third of the ladder voltage and amplifies it by 6, so OUT is twice the ladder voltage.
+A resistorless sub-threshold MOS reference makes VCORE (about 0.225 V) and the bias currents of both op-amps. The reference buffer amplifies VCORE to VREF = 0.600 V through a tapped res_high_po string, whose 6-bit trim code moves the gain over about ±15%. VREF drives a res_high_po R-2R ladder whose legs are switched between VREF and VSS by the code. The output buffer takes one third of the ladder voltage and amplifies it by 6, so OUT is twice the ladder voltage, or one sixth of it in the 0.6 V range, so OUT equals the ladder voltage. A 5-bit offset trim in the output buffer takes out its input offset, which reaches OUT six times.
 
 ```
  ref_core --VCORE--> ref_amp --VREF--> r2r_ladder --LAD--> out_gain --TAPPED--> deglitch --INP--> out_amp --OUT--> 10 kOhm || 10 pF
-    |                 ^  |     (sensed     ^                  ^                 ^                      |
-    |                 |  +-- trim_string   ladder_driver x9   |                 D[7:0]                 |
-    |                 +----- TAP <- T[5:0]   ^ D[7:0]         +---------------- FB --------------------+
+    |                 ^  |     (sensed     ^                  ^  ^ G            ^                 ^ O[4:0] |
+    |                 |  +-- trim_string   ladder_driver x9   |                 D[7:0]                     |
+    |                 +----- TAP <- T[5:0]   ^ D[7:0]         +---------------- FB ------------------------+
     +-- IBREF to ref_amp, IBOUT to out_amp
 ```
-
 Every block is a hand-written ngspice subcircuit in cells/, except cells/trim_string.sp, which scripts/gen_trim_string.py writes. The top level cells/toprung_dac.sp only connects the blocks. Nine ladder_driver cells give the ladder's 18 switches break-before-make gate edges of 13 to 27 ns, starting at least 5 ns after a code edge, the ninth holding the termination leg. deglitch holds out_amp's input on 1 pF from any code edge until the ladder and VREF have settled, 56 to 117 ns over the corners, so the switching transient of a major carry stays off OUT. The ladder core (resistors and switches) is drawn by layout/r2r_ladder.py with gdstk.
 
 ## Pins
@@ -20,8 +19,10 @@ Every block is a hand-written ngspice subcircuit in cells/, except cells/trim_st
 |---|---|---|
 | D[7:0] | input | Code, 1.8 V CMOS, D7 is the MSB |
 | T[5:0] | input | Gain trim, 0 is about -15% and 63 about +15%, gain rises with the code |
+| O[4:0] | input | Offset trim, offset binary, 16 adds nothing, OUT rises with the code |
+| G | input | Range, 0 for 0 to 1.195 V, 1 for 0 to 0.598 V |
 | PD | input | 1 powers the macro down and pulls OUT to VSS, 0 runs it |
-| OUT | output | 0 to 1.195 V into 10 kOhm and 10 pF to VSS |
+| OUT | output | The range's voltage into 10 kOhm and 10 pF to VSS |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The [datasheet](doc/datasheet.md) gives the ratings, the characteristics over the corners, the production trim procedure and the curves.
@@ -96,22 +97,22 @@ make test     # the tests, then signoff run on each configuration in signoff/ (w
 
 ## Trim
 
-The production trim reads the output at code 255 for every trim code at 27 C and 1.8 V. It ignores readings from the first one within 0.25 V of VDD, requires every step to raise full scale by 0.3% to 0.7%, needs two neighbouring readings that bracket 1.200 V, and keeps the code nearer to 1.200 V (the lower one on an exact tie). Anything else fails the part with a reason. toprung/trim.py implements the rule and toprung/trim_bench.py runs it against ngspice.
+The production trim is done once, at 27 C and 1.8 V in the 1.2 V range, in two steps. The offset comes first: with the gain trim at its untrimmed code 32, the output is read at codes 16 and 255 at every offset code, and each pair gives the intercept at code 0 of the line through them, (255 V16 - 16 V255) / 239, so the untrimmed gain does not bias it. The offset code whose intercept is nearest +0.5 LSB (+2.34 mV) is kept, because a negative residual offset holds the output buffer in saturation at code 0. The gain comes second: at that offset code the output is read at code 255 at every gain code, readings from the first one within 0.25 V of VDD are ignored, and the code whose full scale 256 V(255) / 255 is nearest 1.200 V is kept. Each step must move its figure within its window (0.9 to 2.7 mV for the offset, 0.3% to 0.7% for the gain), two neighbouring readings must bracket the target, the lower code wins an exact tie, the gain sweep must agree with the offset sweep within 0.5 mV at gain code 32, and anything else fails the part with a reason. toprung/trim.py implements the rule and toprung/trim_bench.py runs it against ngspice.
 
-The trim bench prints the two ends of its sweep, the output at code 255 at trim codes 0 and 63 (sweep_code0_v and sweep_code63_v). For a part that the trim accepts it then prints trim_accepted = 1 beside the full-scale errors and the chosen code. For a part that it refuses it prints trim_accepted = 0 and the reason, prints no full-scale error, and exits with 0, because a refused part is a result of production test. The row trim_accepted asks for 1 at every corner and mismatch sample of the full-scale error row. A failed simulation or a sweep with missing or unreadable readings still ends the bench with an error.
+The trim bench reads the offset sweep as one staircase in time, every offset code at code 16 going up and then at code 255 coming down, so the code crosses the range only once, then the gain sweep as a second staircase, and judges the part with operating points. It prints the ends of both sweeps (offset_sweep_code0_mv, offset_sweep_code31_mv, sweep_code0_v and sweep_code63_v) and the untrimmed intercept. For a part that the trim accepts it then prints trim_accepted = 1, both codes, the intercept and the full-scale errors. For a part that it refuses it prints trim_accepted = 0 and the reason, and exits with 0, because a refused part is a result of production test. The row trim_accepted asks for 1 at every corner and mismatch sample. A failed simulation or a sweep with missing or unreadable readings still ends the bench with an error.
 
-Every other bench that judges a row after trim finds the trim code itself, in benches/trim.inc, before it moves to its corner. A binary search of six readings finds the highest code below the target, and two more readings of that code and the next must bracket it, so a part whose target is not bracketed fails the run. The readings are the ends of 1 us segments of one transient that is stopped and resumed at each new trial code, because each operating point of the whole DAC costs a gmin-stepped solution. A reading then lies up to about 25 uV from its settled value, so where the bracketing pair disagrees with the search within that much the pair moves by one code and is read again. In single runs at each corner the search chose the same codes as the trim bench (36 at tt, 44 at ss, 28 at ff).
+Every other bench that judges a row after trim finds both codes itself, in benches/trim.inc, before it moves to its corner. It reads the intercept at offset codes 0 and 31, interpolates, and reads the code found and the next one up, which must bracket the target, then reads code 255 at gain codes 0 and 63, interpolates the reciprocal of the output, and reads the bracketing pair in the same way. A pair that does not bracket moves by one code and is read again, twice at most, and the part fails the run if none brackets. The readings are the ends of 1 and 2 us segments of one transient that is stopped and resumed at each new trial, because each operating point of the whole DAC costs a gmin-stepped solution.
 
 ## Model
 
-models/toprung_dac.va is a behavioural model of the macro with the pins of toprung_dac. `make model` compiles it with OpenVAF into build/models/toprung_dac.osdi, and a deck loads it with `pre_osdi` and places it as an N device whose parameters are set on its instance line. The model has no events. Each code, trim and power-down input passes through a tanh threshold at half the supply, and the buffer's two poles are two internal nodes with `ddt`.
+models/toprung_dac.va is a behavioural model of the macro with the pins of toprung_dac. `make model` compiles it with OpenVAF into build/models/toprung_dac.osdi, and a deck loads it with `pre_osdi` and places it as an N device whose parameters are set on its instance line. The model has no events. Each code, trim, range and power-down input passes through a tanh threshold at half the supply, and the buffer's two poles are two internal nodes with `ddt`.
 
 | Part | Equation | Parameters |
 |---|---|---|
 | Ladder | V(LAD) = VREF (weight0 D0 + ... + weight7 D7) + ladder_offset | weight0 to weight7, ladder_offset |
 | Reference | VREF = vcore string_units / (tap_units - T) (1 + drift), T the trim code | vcore, string_units, tap_units |
 | Drift | t1 dt + t2 dt² + s1 dv + s2 dv² + c dt dv, with dt and dv from 27 C and 1.8 V | vref_\* (relative), offset_\* (in volts) |
-| Buffer | gain V(LAD) + offset + drift, through two poles | gain, offset, pole_frequency, pole_q |
+| Buffer | gain range V(LAD) + offset + offset_step (O - 16) + drift, through two poles, range 1 or range_ratio while G is high | gain, range_ratio, offset, offset_step, pole_frequency, pole_q |
 | Output | that voltage behind output_resistance, or VSS behind powerdown_resistance while PD is high | output_resistance, powerdown_resistance |
 
 The testbench `model` (toprung/model_bench.py) fits every parameter from block runs at the corner it runs at, and keeps nothing between runs.
@@ -120,9 +121,9 @@ The testbench `model` (toprung/model_bench.py) fits every parameter from block r
 |---|---|---|
 | Ladder | r2r_ladder with its nine ladder_driver cells, loaded by out_gain, from an ideal 0.6 V VREF, at code 0, each single bit and code 255 | weights, ladder_offset |
 | Reference | ref_core, ref_amp and trim_string loaded by the ladder at code 255; trim codes 0 and 63 at 27 C and 1.8 V, trim code 36 at -40, 27 and 125 C, at 1.62 and 1.98 V, and at the corner | vcore, tap_units, vref drift |
-| Buffer | out_gain, deglitch (held closed) and out_amp biased by ref_core, LAD fed through 10 kOhm, into the rated load; at the levels of codes 255 and 8, with 100 uA more load, in power-down, and an AC sweep | gain, offset drift, output_resistance, powerdown_resistance, pole_frequency, pole_q |
+| Buffer | out_gain, deglitch (held closed) and out_amp biased by ref_core, LAD fed through 10 kOhm, into the rated load; at the levels of codes 255 and 8, at offset codes 0 and 31, with G high, with 100 uA more load, in power-down, and an AC sweep | gain, offset drift, offset_step, range_ratio, output_resistance, powerdown_resistance, pole_frequency, pole_q |
 
-The bench then trims the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads it and the model at code 255 at the corner with the transistors' trim code, and prints fs_agreement_pct = 100 (FS model / FS transistors - 1). Because the model is read at the transistors' code, a gain error of the model reads one for one (a 2% error planted in the fitted VCORE read 2.0046% at tt). It also prints the parameters, the transistors' trim code and the code that the model's own search would choose, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figure in Results comes from the whole run. In single runs of `signoff sim signoff/toprung.toml model --corner CORNER --samples 0` at each corner on commit b9e8795, both trims chose the same code at every corner (36 at tt, 44 at ss, 28 at ff).
+The bench then trims the whole DAC in transistors by benches/trim.inc at 1.8 V and 27 C, reads it and the model at code 255 at the corner with the transistors' trim codes, and prints fs_agreement_pct = 100 (FS model / FS transistors - 1), and beside it fs_agreement_g1_pct, the same with G high. Because the model is read at the transistors' code, a gain error of the model reads one for one (a 2% error planted in the fitted VCORE read 2.0046% at tt). It also prints the parameters, the transistors' trim codes and the codes that the model's own search would choose, VREF at trim code 36 at 27 C and 1.8 V (vref_v), the gain law's error against that reading (vref_law_error_pct), and how far the sum of the single-bit readings misses code 255 (ladder_residual_uv, -18 uV at tt). A run takes about 30 s at tt. The agreement figure in Results comes from the whole run. In a single run of `signoff sim signoff/toprung.toml model --corner tt --samples 0` on commit c009c52 both searches chose gain code 35 and offset code 18, the agreement read 0.0023% in the 1.2 V range and 0.0022% in the 0.6 V range, and the fitted offset step was 1.486 mV and the range ratio 0.49999930.
 
 The planted fault trim_tap_on_wrong_node wires the tap of trim code 36 onto the node of code 40. On a patched copy at tt (signoff sim, not a whole signoff run) the model bench reads the transistors trimmed to code 35, vref_v of 0.6122 V instead of 0.6003 V and a gain law error of -1.94%.
 

@@ -156,9 +156,13 @@ The binary-weighted current units are repeated w=1 instances, never fingers of o
 
 The range and the step of the design targets cannot both hold. Fifteen steps of 1.8 mV make exactly 27 mV, so both hold only with a step of exactly 1.8 mV, and IB x R spreads by about 1.3 times between ss_hot and ff_cold, mostly through the resistor. Every nominal step is kept at or below 1.8 mV, so the range is about ±21 mV at ff_cold and ±27 mV at ss_hot, some 3.5 sigma of the untrimmed offset. A step that does not follow process needs a reference voltage inside out_amp (a new port for VCORE) or a sixth bit.
 
+The offset trim was also run at the crossings, with ngspice alone on copies of the out_amp_offset decks of commit f7e89cd. Its step follows the resistor corner. With ff transistors, high R and 125 C the range is -29.2 to +27.4 mV and the largest step 1.84 mV, and with ss transistors, low R and -40 C the range is -20.5 to +19.3 mV and the smallest step 1.26 mV. Every step rises and lies within the production trim's 0.9 to 2.7 mV window, and the drift stays at or below 1.74 mV at every crossing. At ff, 1.62 V, 125 C the range is -21.6 to +20.3 mV, and at ss, 1.98 V, -40 C -27.9 to +26.2 mV.
+
 ## 0.6 V range
 
 G selects the tap of the input divider that feeds the hold. The bottom unit of the divider is split into two halves of two units in parallel, so the 1/6 tap sits under the 1/3 tap and the ratio of the ranges rests on four matched units alone. Two 4/0.15 nfet switches pick the tap, and a long-channel buffer of G drives them. The feedback divider stays at 1/6, so the output loop and its compensation are the same in both ranges. The range ratio read 0.50000 within 2 ppm at every corner without mismatch, and 0.5000 with 0.0002 sigma over 30 mismatch draws at tt (out_gain_range, commit 3171401, and ngspice on a copy of its deck). The split arm adds about 0.2 pF to the tap, which slows its settling into the hold's 1 pF by 5 to 9 ns, to at most 92.8 ns at ss_hot, still inside the hold.
+
+At the crossings (copies of the out_gain_range decks of commit f7e89cd) the range ratio stays within 1.5 ppm of 0.5. The tap settles within 0.1 mV in 92 ns at ff, high R and 125 C, longer than the hold at the ff corners, so there OUT finishes its step on the tap's own time constant after the hold closes. That lengthens settling but leaves no error once settled.
 
 The first out_gain_range bench read the range ratio as 0.500002 at tt while both taps were within 0.03 ppm. It had carried the ratios between analyses in ngspice string variables, which keep six digits. It now carries each tap's error in ppm.
 

@@ -50,6 +50,21 @@ This round's work was committed in steps in a session whose commits did not land
 - The goals check stopped with an error on every goal, because the goals named bench figures (function.glitch_peak_lsb and others), while a goal bounds only a figure of a row (spec.ROW). Each design target is now a stretch row with its goal.
 - The planted fault ref_core_stack_device_doubled was not counted as caught. Its drift runs stopped in the new state check, because VREF at forced trim code 63 read 0.755 V, above the first window of 0.45 to 0.75 V, so fs_drift had no value. The window is now 0.3 to 0.9 V, which only tells a working reference from its zero-current state. The faults ref_amp_without_zero_resistor and trim_tap_on_wrong_node were caught.
 
+`.ci/run` was started again at 12:38 UTC on a fresh clone of commit 44745f1, which holds the work of steps A to L, with an empty HOME. It exited with 0 after 106.5 minutes wall and 575 CPU minutes (571 user, 4 system). The tests passed (306), `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS, and `signoff run signoff/toprung.toml` with SIGNOFF OPEN: the spec group passed all 16 items in 5,496 s, the faults group caught all three planted faults in 756 s, and the goals spec.glitch_vref (89.1 mV at ff_cold), spec.low_steps (18 of 150 samples not settled within their 1 us dwell, 33 outside 400 ns), spec.vref_excursion (100.5 mV at ss_cold), spec.vref_recovery (199 ns at ss_hot) and spec.ref_loop_pm (57.8 deg at ff_cold) failed, each on the pending list. Every figure of the spec group read as in the run of step K. This run shared the machine with the design runs of the sixth round, up to three simulations beside it, and for its last 38 minutes with the whole run of commit f7e89cd, so its times are not a measure of the run. Its spec group's runs, from their folders:
+
+| Bench | Runs | Median run (s) | Longest run (s) | Time of all runs (min) |
+|---|---|---|---|---|
+| linearity | 150 | 201 | 508 | 546 |
+| trim | 50 | 69 | 114 | 55 |
+| stability | 5 | 286 | 692 | 30 |
+| drift | 3 | 288 | 521 | 18 |
+| settling | 5 | 209 | 229 | 18 |
+| startup | 5 | 122 | 156 | 10 |
+| model | 5 | 76 | 107 | 7 |
+| function | 5 | 55 | 72 | 5 |
+| psrr | 5 | 28 | 70 | 3 |
+| power | 1 | 33 | 33 | 1 |
+
 The figures of this run are the ones quoted in README.md, doc/design_review.rst and signoff/pending. The time of its spec group's runs, from their folders (first to last file written), 8 runs sharing 8 cores:
 
 | Bench | Runs | Median run (s) | Longest run (s) | Time of all runs (min) |
