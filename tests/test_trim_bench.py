@@ -191,31 +191,23 @@ def test_trim_bench_judges_the_sweep_at_the_trim_supply(bench, capsys):
     assert "trim refused: trim step from code 61 to 62" in capsys.readouterr().out
 
 
-def test_trim_bench_reports_a_refused_part_as_a_figure(bench):
-    # a wrong tap at gain code 36 steps full scale by 1.5% from code 35
-    start, log = bench
-    done = start(program=True, glitch=36)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    assert "trim refused: trim step from code 35 to 36" in done.stdout
-    figures = printed(done.stdout)
-    assert sorted(figures) == ["intercept_untrimmed_mv", "offset_sweep_code0_mv", "offset_sweep_code31_mv",
-                               "sweep_code0_v", "sweep_code63_v", "trim_accepted"]
-    assert figures["trim_accepted"] == 0
-    assert [run["deck"] for run in log()] == ["offsets.sp", "readings.sp"]
+SWEEP_ENDS = ["intercept_untrimmed_mv", "offset_sweep_code0_mv", "offset_sweep_code31_mv"]
 
 
-def test_trim_bench_refuses_a_bad_offset_step_before_the_gain_sweep(bench):
-    # offset code 8 reads as code 16 does
+# a wrong tap at gain code 36 steps full scale by 1.5% from code 35; offset code 8 reads as code 16 does
+@pytest.mark.parametrize("fault, message, figures, decks", [
+    ({"glitch": 36}, "trim step from code 35 to 36", SWEEP_ENDS + ["sweep_code0_v", "sweep_code63_v"], ["offsets.sp", "readings.sp"]),
+    ({"unmoved": 8}, "offset step from code 7 to 8", SWEEP_ENDS, ["offsets.sp"])], ids=["gain", "offset"])
+def test_trim_bench_reports_a_refused_part_as_a_figure(bench, fault, message, figures, decks):
     start, log = bench
-    done = start(program=True, unmoved=8)
+    done = start(program=True, **fault)
     print(done.stdout, done.stderr)
     assert done.returncode == 0
-    assert "trim refused: offset step from code 7 to 8" in done.stdout
-    figures = printed(done.stdout)
-    assert sorted(figures) == ["intercept_untrimmed_mv", "offset_sweep_code0_mv", "offset_sweep_code31_mv", "trim_accepted"]
-    assert figures["trim_accepted"] == 0
-    assert [run["deck"] for run in log()] == ["offsets.sp"]
+    assert f"trim refused: {message}" in done.stdout
+    printed_figures = printed(done.stdout)
+    assert sorted(printed_figures) == sorted(figures + ["trim_accepted"])
+    assert printed_figures["trim_accepted"] == 0
+    assert [run["deck"] for run in log()] == decks
 
 
 @pytest.mark.parametrize("offset, message", [(-5.3e-3 - 17 * 1.8e-3, "bracket the intercept"), (4e-3 + 16 * 1.8e-3, "bracket the intercept")])
