@@ -251,15 +251,15 @@ The first release was reviewed as netlists and waveforms, rerun at its corners a
    * - 31
      - Output offset after the gain trim: TUE at code 128 up to 1.19 LSB, codes 0 and 1 on VSS.
      - serious
-     - Offset trim and two-point production trim.
-     - Part of the next release (offset trim, range pin, TUE); not built in this one.
-     - Not built yet. Systematic offset at ff, 1.62 V, 125 C now -0.06 mV (out_amp_loop, step J of the fifth round; 1.03 mV before).
+     - A 5-bit offset trim in out_amp, a second input pair driven by IB / 64 units in short res_high_po segments, and the two-point production trim: the offset on the intercept through codes 16 and 255, aimed at +0.5 LSB, then the gain.
+     - out_amp_offset at every corner (range, steps, drift); trim runs the whole procedure over 50 draws; every other bench runs the quick search; tests/test_trim_offset.py and tests/test_trim_bench.py.
+     - Whole run of commit f7e89cd: every draw trimmed, the intercept after trim +1.55 to +3.09 mV from an untrimmed -4.2 to +8.1 mV, TUE at most 0.66 LSB at tt and 2.58 LSB over the corners. The trim's range is ±21 to ±27 mV against the ±27 mV target, listed in signoff/pending.
    * - 32
      - Slow recovery from code 0: codes 1, 3 and 2 stayed at 0 V for 1.5 us after code 0 in a sample with a negative offset.
      - serious
      - A clamp on out_amp's Miller node that tracks the pull-down's working point.
      - linearity steps from code 0 (held 2 us) to 1, 2, 4 and 8 in every mismatch sample, low_step_worst_ns as a goal; out_amp_low_step with -0.5 LSB of residual.
-     - out_amp_low_step with -0.5 LSB of residual: 118 to 246 ns over the corners, at most 325 ns over six samples at ss_hot (step J of the fifth round; 5.0 to 8.8 us before). In the whole run of step K of the fifth round 132 of 150 samples settle within 400 ns, and 18, all with untrimmed offsets below -5.7 mV, not within their 1 us dwell. Listed in signoff/pending until the offset trim exists.
+     - out_amp_low_step with -0.5 LSB of residual: 118 to 246 ns over the corners, at most 325 ns over six samples at ss_hot (step J of the fifth round; 5.0 to 8.8 us before). In the whole run of step K of the fifth round 132 of 150 samples settle within 400 ns, and 18, all with untrimmed offsets below -5.7 mV, not within their 1 us dwell. With the offset trim, in the whole run of commit f7e89cd, all 150 samples settle within 221 ns, so the goal is met.
    * - 33
      - Power-down current of 3,120 nA at ff_hot, all logic leakage; 0.15 um clamps move out_amp's offset by 1.03 mV.
      - serious
@@ -301,13 +301,13 @@ The first release was reviewed as netlists and waveforms, rerun at its corners a
      - serious
      - The trim search from one transient, abstol 1e-10 and noopiter.
      - whole run.
-     - Whole run of step K of the fifth round: 72 minutes and 509 CPU minutes on 8 cores, linearity 400 of them. The input hold doubled the cost of each whole-DAC transient, so the run is over its budget; listed in signoff/pending.
+     - Whole run of step K of the fifth round: 72 minutes and 509 CPU minutes on 8 cores, linearity 400 of them. A second run on commit 44745f1, beside other simulations, took 575 CPU minutes, and the sixth round's run 666. The input hold doubled the cost of each whole-DAC transient, so the run is over its budget; listed in signoff/pending.
    * - 40
      - The 0.6 V range made at the feedback tap loses the output loop.
      - blocking
-     - The range takes its input from a 1/6 tap.
-     - Part of the next release.
-     - Not built yet.
+     - The range takes its input from a 1/6 tap of the input divider made of matched units, and the feedback stays at 1/6.
+     - stability prints outg1_pm_deg at every corner, function and settling run the 0.6 V range in the same transient; out_gain_range for the tap ratios.
+     - Whole run of commit f7e89cd: output loop margin in the 0.6 V range at least 65.3 deg (ff_cold), function 0.015 LSB, settling 293 ns at worst (ss_hot). The range ratio is 0.5000 within 2 ppm at every corner and crossing (out_gain_range, commit 3171401 and f7e89cd).
    * - 41
      - Driver timing cannot reach the glitch target.
      - serious
@@ -317,18 +317,18 @@ The first release was reviewed as netlists and waveforms, rerun at its corners a
    * - 42
      - A negative residual offset still holds out_amp at code 0.
      - serious
-     - The Miller-node clamp of finding 32.
+     - The Miller-node clamp of finding 32, and the offset trim aimed at an intercept of +0.5 LSB.
      - As finding 32.
-     - As finding 32; with -0.5 LSB of residual the worst step is 246 ns at ss_hot.
+     - Whole run of commit f7e89cd: every step out of code 0 settles within 221 ns in all 150 samples (ss_hot sample 5 the slowest), against 18 samples that did not settle within 1 us before the offset trim.
    * - 43
      - TUE of 2 LSB over the corners is out of reach.
      - serious
-     - Goals of 1 LSB at 27 C and 3 LSB over the corners.
-     - Part of the next release, with the offset trim.
-     - Not built yet.
+     - Goals of 1 LSB at 27 C and 1.8 V and 3 LSB over the corners.
+     - linearity prints tue_lsb in every mismatch sample; the records bench prints it over the model's draws.
+     - Whole run of commit f7e89cd: at most 0.66 LSB at tt and 2.58 LSB at ff_cold, both goals met. make records was not run with TUE (signoff/pending).
    * - 44
      - The added figures break the run-time budget.
      - blocking on two cores
-     - Every new figure in a run that already trims: the carries in function, the steps from code 0 in linearity, the power-down current in startup.
+     - Every new figure in a run that already trims: the carries in function, the steps from code 0 and TUE in linearity, the power-down current in startup, the 0.6 V range in function, settling and stability; the offset read in the same trim search; the trim bench's offset sweep crossing the range once.
      - whole run.
-     - No bench was added to the sign-off. See finding 39.
+     - Only out_amp_offset, a block bench of about 10 s a corner, was added. The whole run of commit f7e89cd took 110 minutes and 666 CPU minutes on 8 cores, its first 38 minutes beside another whole run (doc/runs.md), far over the budget; listed in signoff/pending.

@@ -29,41 +29,50 @@ The [datasheet](doc/datasheet.md) gives the ratings, the characteristics over th
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on a fresh clone of the commit of step K of the fifth round (doc/runs.md, Fifth round), with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255. Every row of the specification passed in that run, but it ended with SIGNOFF FAIL: its goals check stopped with an error, because the goals then named bench figures, which a goal cannot bound, and the planted fault ref_core_stack_device_doubled stopped in a state check instead of failing its row. Both are mended in step L of the fifth round (doc/runs.md), and the design targets below are read from that run's figures.
+The figures below come from the whole sign-off run of `.ci/run` on a fresh clone of commit f7e89cd (doc/runs.md, Sixth round), with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, the offset and then the gain, and then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255. The rows of the 0.6 V range and the offset trim are the project's own. Every row passed, and the run ended with SIGNOFF OPEN, because the goals that failed all stand in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0123 LSB | ss_hot (0.0032 at tt) | met at every corner |
-| DNL, codes 8 to 255 | at most 0.5 LSB | 0.221 LSB | ss_hot, sample 20 of 150 | met at every corner |
+| Function, error of visited codes 8 to 255 | at most 1 LSB | 0.0120 LSB | ss_hot (0.0038 at tt) | met at every corner |
+| Function in the 0.6 V range (own row) | at most 1 LSB of that range | 0.0151 LSB | ss_hot (0.0029 at tt) | met at every corner |
+| DNL, codes 8 to 255 | at most 0.5 LSB | 0.223 LSB | ss_hot, sample 20 of 150 | met at every corner |
 | Monotonic | every step rises | 1 in every sample | 150 samples | met |
-| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.136 LSB | ss_hot, sample 5 | met, stretch met |
-| Full-scale error at 27 C after trim | within ±0.5% | -0.257% | ss_cold, sample 1 of 50 | met at every corner |
-| Full-scale drift, -40 to 125 C | within ±2% | 0.448% | ss_cold (tt, ss_cold, ff_hot) | met |
+| INL, endpoint line | at most 1.0 LSB (stretch 0.5) | 0.135 LSB | ss_hot, sample 5 | met, stretch met |
+| Full-scale error at 27 C after trim | within ±0.5% | -0.349% | ss_cold, sample 2 of 50 | met at every corner |
+| Full-scale drift, -40 to 125 C | within ±2% | 0.452% | ss_cold (tt, ss_cold, ff_hot) | met |
 | Supply rejection at code 128, DC | at least 26 dB (stretch 36) | 52.1 dB | ss_hot | met, stretch met |
 | Settling 0 to 255, ±0.5 LSB | at most 400 ns | 288 ns | ss_hot (205 at tt) | met at every corner |
-| Power at code 255 | at most 2 mW | 0.894 mW | tt | met |
+| Settling 0 to 255 in the 0.6 V range (own row) | at most 400 ns | 293 ns | ss_hot (211 at tt) | met at every corner |
+| Power at code 255 | at most 2 mW | 0.908 mW | tt | met |
 | Reference loop phase margin | at least 45 deg | 57.8 deg | ff_cold (60.5 at tt) | met at every corner |
-| Output loop phase margin | at least 45 deg | 63.1 deg | ff_cold (72.5 at tt) | met at every corner |
-| Start-up from supply ramp and power-down release | at most 50 us | 10.1 us | ss_hot | met at every corner |
-| Model full-scale agreement | within ±0.5% | +0.0082% | ff_hot | met at every corner |
+| Output loop phase margin | at least 45 deg | 63.0 deg | ff_cold (72.5 at tt) | met at every corner |
+| Output loop margin in the 0.6 V range (own row) | at least 45 deg | 65.3 deg | ff_cold (74.6 at tt) | met at every corner |
+| Start-up from supply ramp and power-down release | at most 50 us | 11.2 us | tt | met at every corner |
+| Model full-scale agreement | within ±0.5% | -0.012% | ff_cold | met at every corner |
 | Trim accepted (own row) | 1 in every sample | 1 in every sample | 50 samples | met |
+| Offset trim step, smallest and largest (own rows) | 0.9 to 2.7 mV | 1.34 to 1.73 mV | ff_cold, ss_hot | met at every corner |
 
 | Design target | Bound | Worst figure | Where | Status |
 |---|---|---|---|---|
-| OUT outside the band on the carries 63/64, 127/128, 191/192, both ways | at most 10 LSB | 2.70 LSB | ff_hot (0.88 at tt) | met |
-| Glitch impulse on the same carries | at most 1000 mV ns | 603 mV ns | ff_hot (223 at tt) | met |
-| VREF move on the same carries | at most 60 mV | 89.1 mV | ff_cold (55.2 at tt) | missed, pending |
-| Steps out of code 0 to codes 1, 2, 4, 8, with mismatch | at most 400 ns | not settled in 1 us in 18 of 150 samples | samples with offsets below -5.7 mV | missed, pending |
-| Supply current in power-down | at most 100 nA | 18.8 nA | ff_hot (1.1 at tt) | met |
-| Overshoot of OUT | at most 60 mV | 23.3 mV | ff_cold | met |
-| VREF excursion on code edges | at most 60 mV | 100.5 mV | ss_cold (63.5 at tt) | missed, pending |
+| TUE after both trims at 27 C and 1.8 V, with mismatch | at most 1 LSB | 0.66 LSB | tt, sample 18 | met |
+| TUE after both trims at every corner, with mismatch | at most 3 LSB | 2.58 LSB | ff_cold, sample 21 | met |
+| OUT outside the band on the carries 63/64, 127/128, 191/192, both ways | at most 10 LSB | 2.88 LSB, 2.90 in the 0.6 V range | ff_hot | met |
+| Glitch impulse on the same carries | at most 1000 mV ns | 632 mV ns, 324 in the 0.6 V range | ff_hot | met |
+| VREF move on the same carries | at most 60 mV | 89.4 mV, 89.5 in the 0.6 V range | ff_cold (55.0 at tt) | missed, pending |
+| Steps out of code 0 to codes 1, 2, 4, 8, with mismatch | at most 400 ns | 221 ns | ss_hot, sample 5 of 150 | met |
+| Supply current in power-down | at most 100 nA | 20.0 nA | ff_hot (1.3 at tt) | met |
+| Overshoot of OUT | at most 60 mV | 24.0 mV | ff_cold | met |
+| VREF excursion on code edges | at most 60 mV | 100.5 mV | ss_cold (63.0 at tt) | missed, pending |
 | VREF recovery to 0.25 LSB | at most 150 ns | 199 ns | ss_hot (149 at tt) | missed, pending |
 | Reference loop margin | at least 60 deg | 57.8 deg | ff_cold | missed, pending |
-| Output loop margin | at least 60 deg | 63.1 deg | ff_cold | met |
+| Output loop margin, both ranges | at least 60 deg | 63.0 deg, 65.3 in the 0.6 V range | ff_cold | met |
+| Offset trim range at codes 0 and 31 | -27 and +27 mV or beyond | -21.8 and +20.5 mV | ff_cold (-27.4 and +25.8 at ss_hot) | missed, pending |
+| Largest offset trim step | at most 1.8 mV | 1.73 mV | ss_hot | met |
+| Drift of the offset correction, 27 C to the corner | at most 2.34 mV | 1.65 mV | ss_hot | met |
 
 The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml` with SIGNOFF PASS in the same `.ci/run`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.153 LSB over 30 mismatch samples at each of tt, ss_cold and ff_hot (limit 0.5 LSB). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic. Only capacitance is extracted, so a DC figure of the extracted ladder equals the schematic's to every digit. The wire resistance of the drawn tracks, computed from the geometry, adds 0.004 LSB of DNL and 0.011 LSB of INL.
 
-The trim search of the benches chose the trim bench's code in all 50 mismatch draws that the two share. The output offset at OUT before an offset trim spreads from -17.5 to +16.4 mV over the 150 linearity samples, and the offset trim of the next release is listed as not built. At ss_cold most AC and DC operating points still end in ngspice's transient fallback; every such point is recorded and was the working one. The run took 72 minutes and 509 CPU minutes on 8 cores (doc/runs.md), against the aim of 30 minutes and 200 CPU minutes, because the input hold about doubled the cost of each whole-DAC transient. Rows, goals and parts of the specification that are not met or not built are listed in signoff/pending with their reasons.
+The untrimmed intercept at code 0 spread from -4.2 to +8.1 mV over the trim bench's 50 draws, and after both trims it lay between +1.55 and +3.09 mV against its target of +2.34 mV, with offset codes 12 to 21 and gain codes 19 to 50. The trim search of the other benches chose the trim bench's offset code in all 50 draws that they share and its gain code in 46, one code higher in draws 1 and 2 at ss, a fault listed in signoff/pending with its cause. The model agreed with the transistors within 0.030% in the 0.6 V range, at the same trim codes. At ss_cold most AC and DC operating points still end in ngspice's transient fallback; every such point of the whole-DAC benches is recorded and was the working one. The run is far over the aim of 30 minutes and 200 CPU minutes (doc/runs.md). Rows, goals and parts of the specification that are not met or not built are listed in signoff/pending with their reasons.
 
 ![Ladder core layout](doc/r2r_ladder_layout.png)
 

@@ -170,6 +170,10 @@ The first out_gain_range bench read the range ratio as 0.500002 at tt while both
 
 Every bench that trims reads the offset first, at gain code 32, on the intercept through codes 16 and 255 at offset codes 0 and 31, interpolates between them and reads the code found and the next one up, which must bracket +0.5 LSB. It then reads code 255 at gain codes 0 and 63, interpolates the reciprocal of the output (the tap ratio falls evenly with the code) and reads the bracketing pair in the same way. Each pair of offset codes is read at code 16, then at code 255 in the reverse order, so the code crosses the range once a pair. A crossing of the whole range behind the hold costs far more simulation time than an offset step. The trim bench's first offset sweep crossed the range 32 times, and a copy of that deck with its offset sources held took 75 s of CPU at tt, so the crossings alone cost that much. Swept once up at code 16 and once down at code 255, the whole trim bench takes 63 s (trim at tt, commit c009c52).
 
+In the whole run of commit f7e89cd the search chose the trim bench's offset code in all 50 shared mismatch draws and its gain code in 46. In draws 1 and 2 at ss it chose one gain code higher. It reads the bracketing pair 1 us after a jump of about 25 gain codes from the ends, and VREF had not settled to within the 0.38 mV by which the trim bench's reading of draw 1 decided between codes 38 and 39. With 3 us for those two readings, a copy of that linearity deck chose 38 in the same CPU time. The change waits for a whole run to confirm it (signoff/pending).
+
+The start-up bench at tt read 11.2 us from the start of the supply ramp and 4.0 us after PD release, against 10.0 and 1.7 us before the offset trim (startup, commit c009c52). The cause was not isolated. The offset trim's current mirror is the likely one, because its gate carries 48 long units and is charged by IB / 8 after power-down.
+
 ## Ladder and trim string
 
 The plan asked for 64 geometric taps built from one short device, which cannot both hold. The taps are evenly spaced instead, one unit per step, so every section is the same device and the gain's temperature coefficient does not depend on the trim code. The gain steps then run from 0.41% at code 0 to 0.56% at code 63 (mean 0.48%), inside the trim procedure's window of 0.3% to 0.7%.
@@ -215,6 +219,8 @@ Several failures were met on the way:
 - The trim transient runs while the code sources of the staircase benches would already step. A multiplexer of B sources in place of the series forcing sources hung the start-up bench's supply ramp for over 2.5 minutes. The staircase benches now store their PWL vectors, set them to 0 around the search (benches/codes_held.inc and benches/codes_released.inc) and restore them. Written as a foreach loop over `@vp$bit[pwl]`, ngspice 45 crashed, so the lines are unrolled.
 - The first version kept each reading in a variable, which keeps six digits. At ss_cold code 44 read 1.1953120 V against the target 1.1953125 V, the comparison went the wrong way, and the stability bench stopped with a trim error. Readings are now vectors. A reading at the end of a 1 us segment is still up to 25 uV from its settled value and depends on the code before it, so where the bracketing pair disagrees with the search the pair moves one code and is read again.
 - Behind the hold the output settles later, and a linearity reading 0.5 us after a step of bit 7 was 0.087 LSB from its settled value at tt (DNL 0.085 against 0.008 LSB with 1 us for every code). Steps that move bit 3 or higher now dwell 1 us, which reads within 0.004 LSB of the 1 us run.
+
+The second release's pins cost more. The whole run of commit f7e89cd took 666 CPU minutes against 575 for commit 44745f1 (both beside other simulations). The function and settling runs now step through their sequence again in the 0.6 V range, which doubles their transients, and every trim search reads the offset as well, with two crossings of the whole range. Each crossing behind the hold costs far more than a small step, so the offset sweep of the trim bench crosses once (see Trim search), and the output loop in the 0.6 V range is taken at ladder codes 8 and 255 only, the ends of the judged codes, in four ac analyses instead of six.
 
 ## Operating points at ss_cold
 

@@ -4,6 +4,30 @@
 
 This round added the offset trim O[4:0] in out_amp, the 0.6 V range pin G in out_gain, the two-point production trim, TUE in the linearity run, the 0.6 V range in the function, settling and stability runs, and the pins in the Verilog-A model.
 
+### Whole run
+
+`.ci/run` was started at 13:50 UTC on a fresh clone of commit f7e89cd with an empty HOME, on this project's 8-core machine. It exited with 0 after 110 minutes wall and 666 CPU minutes (661 user, 5 system). The tests passed (426), `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS, and `signoff run signoff/toprung.toml` with SIGNOFF OPEN: the spec group passed all 21 items in 5,445 s, the faults group caught all four planted faults in 879 s (offset_bits_swapped fails offset_trim_step), and the goals that failed are spec.glitch_vref, spec.glitch_vref_g1, spec.vref_excursion, spec.vref_recovery, spec.ref_loop_pm, spec.offset_range_low and spec.offset_range_high, each on the pending list. For its first 38 minutes it shared the machine with the end of the whole run of commit 44745f1 (Fifth round), so its wall time is high. The later commits change only documents, the datasheet table and one test's form. The figures of this run are the ones quoted in README.md, doc/datasheet.md, doc/design_review.rst and signoff/pending.
+
+The time of its spec group's runs, from their folders (first to last file written):
+
+| Bench | Runs | Median run (s) | Longest run (s) | Time of all runs (min) |
+|---|---|---|---|---|
+| linearity | 150 | 190 | 535 | 567 |
+| trim | 50 | 46 | 62 | 38 |
+| function | 5 | 309 | 354 | 26 |
+| stability | 5 | 159 | 532 | 19 |
+| settling | 5 | 168 | 187 | 14 |
+| drift | 3 | 176 | 240 | 9 |
+| startup | 5 | 74 | 83 | 6 |
+| model | 5 | 59 | 82 | 5 |
+| out_amp_offset | 5 | 10 | 60 | 2 |
+| psrr | 5 | 17 | 26 | 1 |
+| power | 1 | 24 | 24 | 0 |
+
+The run is 3.3 times over the 200 CPU minutes and 3.7 times over the 30 minutes of the architecture, and stays in signoff/pending as run_time. Linearity is still most of it. The 0.6 V range doubled the function and settling transients, and the offset search and its two crossings of the range added to every bench that trims.
+
+In the 50 mismatch draws that the trim bench and the other benches share (samples 1 to 10 at each corner), the quick search chose the trim bench's offset code every time and its gain code 46 times. In draws 1 and 2 at ss_cold and ss_hot (the same draws at 27 C) it chose one gain code higher, 39 for 38 and 44 for 43. A copy of the linearity deck of ss_cold sample 1 with 3 us for the two readings of the bracketing gain pair chose 38 (ngspice alone, 12.4 s against 12.6 s of CPU for the search), which shows the cause: VREF had not settled 1 us after the jump from the interpolation's ends (doc/design-notes.md, Trim search).
+
 ### Single runs
 
 Single bench runs with `signoff sim` at tt, no mismatch, the extracted ladder, on commit c009c52, CPU seconds of the whole command. They ran beside the whole run of commit 44745f1 (doc/runs.md, Fifth round) and up to two other simulations, on a machine loaded to about 10 runs on 8 cores, so each figure is high against the same run alone.
