@@ -140,6 +140,8 @@ The fault is meant to fail the row trim_accepted. On a patched copy of commit 48
 
 The planted fault ref_core_stack_device_doubled draws XMB1 of ref_core at twice its width. It moves the model bench's VCORE from 0.2236 to 0.2444 V and its VREF temperature slope from -2.5e-5 to 2.17e-4 /C at tt, and fails fs_drift with 2.65% at tt, 2.88% at ss_cold and 2.15% at ff_hot (signoff sim on a patched copy of commit ddf3554).
 
+The planted fault offset_bits_swapped gives the buffers of offset trim bits O1 and O2 each other's pin, so the correction falls by three units from offset code 3 to 4. On a patched copy at tt (`signoff sim` of out_amp_offset, not a whole run) the smallest step read -4.46 mV against 1.45 mV without it, and the whole run of commit f7e89cd caught it on the row offset_trim_step. The production trim refuses a part with a falling offset step, and names swapped bits where their weights show it (tested on other pairs of bits in tests/test_trim_offset.py).
+
 Note the model's limits. Its two poles follow the buffer's small-signal response (10.9 MHz at a Q of 0.65 at tt), not the slewing of a large step. It does not clip at the rails, so a negative offset gives an output below VSS at code 0. VREF does not move with the ladder code, because it is read with the ladder at code 255. The ladder weights and the buffer gain are those of the corner, and are used unchanged at the trim conditions.
 
 ## Records through the model
