@@ -205,7 +205,7 @@ Note that the trim takes the error of your tester's reading one for one into FS,
 
 ## Yield over mismatch (model)
 
-The sign-off runs 30 mismatch draws a corner through the transistors. For the spread of a larger population, the records in [records.md](records.md) fit the Verilog-A model to each mismatch draw's block runs (the extracted ladder and the reference chain with the output buffer), trim the model by the production rule, and judge it against the limits of the electrical characteristics. These figures come from the model, not from the transistors, and were made by `make records` on commit abb3742.
+The sign-off runs 30 mismatch draws a corner through the transistors. For the spread of a larger population, the records in [records.md](records.md) fit the Verilog-A model to each mismatch draw's block runs (the extracted ladder and the reference chain with the output buffer), trim the model by the production rule, and judge it against the limits of the electrical characteristics. These figures come from the model, not from the transistors, and were made by `make records` on commit abb3742, before the offset trim and the 0.6 V range existed, so the model was trimmed in gain alone and they give no TUE. The records have not been made again with the two-point trim (signoff/pending).
 
 | Corner | Draws | Largest abs(DNL), LSB | Largest abs(INL), LSB | Full-scale error after trim, % | Full-scale drift, % | Within every limit |
 |---|---|---|---|---|---|---|
