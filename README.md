@@ -72,7 +72,7 @@ The figures below come from the whole sign-off run of `.ci/run` on a fresh clone
 
 The drawn ladder alone is signed off by `signoff run signoff/r2r_ladder.toml` with SIGNOFF PASS in the same `.ci/run`: no DRC error in Magic and KLayout, an LVS match in netgen, and DNL of the extracted ladder at most 0.153 LSB over 30 mismatch samples at each of tt, ss_cold and ff_hot (limit 0.5 LSB). `make extracted` has Magic extract the drawn ladder and merges each switch's fingers into one transistor, and every whole-DAC row simulates that netlist in place of the ladder's schematic. Only capacitance is extracted, so a DC figure of the extracted ladder equals the schematic's to every digit. The wire resistance of the drawn tracks, computed from the geometry, adds 0.004 LSB of DNL and 0.011 LSB of INL.
 
-The untrimmed intercept at code 0 spread from -4.2 to +8.1 mV over the trim bench's 50 draws, and after both trims it lay between +1.55 and +3.09 mV against its target of +2.34 mV, with offset codes 12 to 21 and gain codes 19 to 50. The trim search of the other benches chose the trim bench's offset code in all 50 draws that they share and its gain code in 46, one code higher in draws 1 and 2 at ss, a fault listed in signoff/pending with its cause. The model agreed with the transistors within 0.030% in the 0.6 V range, at the same trim codes. At ss_cold most AC and DC operating points still end in ngspice's transient fallback; every such point of the whole-DAC benches is recorded and was the working one. The run is far over the aim of 30 minutes and 200 CPU minutes (doc/runs.md). Rows, goals and parts of the specification that are not met or not built are listed in signoff/pending with their reasons.
+The untrimmed intercept at code 0 spread from -4.2 to +8.1 mV over the trim bench's 50 draws, and after both trims it lay between +1.55 and +3.09 mV against its target of +2.34 mV, with offset codes 12 to 21 and gain codes 19 to 50. The trim search of the other benches chose the trim bench's offset code in all 50 draws that they share and its gain code in 46. In draws 1 and 2 at ss they differ by one gain code on near ties, and operating points showed the search wrong in one and the trim bench's own staircase in the other, a fault listed in signoff/pending with its cause. The model agreed with the transistors within 0.030% in the 0.6 V range, at the same trim codes. At ss_cold most AC and DC operating points still end in ngspice's transient fallback; every such point of the whole-DAC benches is recorded and was the working one. The run is far over the aim of 30 minutes and 200 CPU minutes (doc/runs.md). Rows, goals and parts of the specification that are not met or not built are listed in signoff/pending with their reasons.
 
 ![Ladder core layout](doc/r2r_ladder_layout.png)
 

@@ -170,7 +170,7 @@ The first out_gain_range bench read the range ratio as 0.500002 at tt while both
 
 Every bench that trims reads the offset first, at gain code 32, on the intercept through codes 16 and 255 at offset codes 0 and 31, interpolates between them and reads the code found and the next one up, which must bracket +0.5 LSB. It then reads code 255 at gain codes 0 and 63, interpolates the reciprocal of the output (the tap ratio falls evenly with the code) and reads the bracketing pair in the same way. Each pair of offset codes is read at code 16, then at code 255 in the reverse order, so the code crosses the range once a pair. A crossing of the whole range behind the hold costs far more simulation time than an offset step. The trim bench's first offset sweep crossed the range 32 times, and a copy of that deck with its offset sources held took 75 s of CPU at tt, so the crossings alone cost that much. Swept once up at code 16 and once down at code 255, the whole trim bench takes 63 s (trim at tt, commit c009c52).
 
-In the whole run of commit f7e89cd the search chose the trim bench's offset code in all 50 shared mismatch draws and its gain code in 46. In draws 1 and 2 at ss it chose one gain code higher. It reads the bracketing pair 1 us after a jump of about 25 gain codes from the ends, and VREF had not settled to within the 0.38 mV by which the trim bench's reading of draw 1 decided between codes 38 and 39. With 3 us for those two readings, a copy of that linearity deck chose 38 in the same CPU time. The change waits for a whole run to confirm it (signoff/pending).
+In the whole run of commit f7e89cd the search chose the trim bench's offset code in all 50 shared mismatch draws and its gain code in 46. In draws 1 and 2 at ss it chose one gain code higher. Operating points showed that the search erred in draw 1, where it reads the bracketing pair 1 us after a jump of about 25 gain codes from the ends and VREF has not settled to within the 0.18 mV that decided, and that the trim bench's own staircase erred in draw 2, whose target lay 0.14 mV nearer the upper code, because its 0.5 us readings lag a rising staircase at ss. With 3 us for the search's pair both draws came out right in the same CPU time. Both changes wait for a whole run to confirm them (signoff/pending).
 
 The start-up bench at tt read 11.2 us from the start of the supply ramp and 4.0 us after PD release, against 10.0 and 1.7 us before the offset trim (startup, commit c009c52). The cause was not isolated. The offset trim's current mirror is the likely one, because its gate carries 48 long units and is charged by IB / 8 after power-down.
 
