@@ -19,7 +19,8 @@ OUT = ROOT / "build" / "records"
 RECORDS = ROOT / "doc" / "records.md"
 LINE = re.compile(r"^(\w+) = (\S+)$")
 DRAW_FIGURES = ["trim_accepted", "vref_v"]
-JUDGED_FIGURES = ["trim_code", "fs_error_pct", "fs_drift_pct", "dnl_max_lsb", "inl_max_lsb", "monotonic"]
+JUDGED_FIGURES = ["trim_code", "offset_code", "intercept_mv", "fs_error_pct", "fs_drift_pct", "dnl_max_lsb", "inl_max_lsb",
+                  "monotonic", "tue_lsb"]
 TEMPERATURES = list(range(-40, 126, 5))
 
 
@@ -138,7 +139,8 @@ def draw_section(corner, samples, results, failed, bounds):
     lines += ["", "| Figure | Minimum | Median | Mean | Sigma | 99th percentile | Maximum |", "|---|---|---|---|---|---|---|"]
     for label, key, digits in (("Largest abs(DNL), LSB", "dnl_max_lsb", 4), ("Largest abs(INL), LSB", "inl_max_lsb", 4),
                                ("Full-scale error after trim, %", "fs_error_pct", 3), ("Full-scale drift, %", "fs_drift_pct", 3),
-                               ("Trim code", "trim_code", 0)):
+                               ("TUE at 27 C, LSB", "tue_lsb", 3), ("Intercept after trim, mV", "intercept_mv", 3),
+                               ("Gain trim code", "trim_code", 0), ("Offset trim code", "offset_code", 0)):
         if accepted:
             values = spread([found[key] for found in accepted])
             lines.append(f"| {label} | " + " | ".join(f"{values[column]:.{digits}f}" for column in
@@ -229,7 +231,7 @@ def main():
             f"These records come from the Verilog-A model, not from the transistors, except where a column says so. "
             f"They were made by `make records` on commit {made}. Each mismatch draw runs the model bench's block runs "
             f"(the extracted ladder from an ideal VREF, and the reference chain with the output buffer) with that draw's mismatch, "
-            f"fits the model to them, trims the model by the production trim at 1.8 V and 27 C, and reads every code at 27 C "
+            f"fits the model to them, trims the model by the production trim at 1.8 V and 27 C, the offset and then the gain, and reads every code at 27 C "
             f"and code 255 from -40 to 125 C in 5 C steps at the corner's supply. DNL and INL use the endpoint line of codes 8 and 255. "
             f"The limits are the specification's. The model's trim gain follows the string's law through its end codes, so a "
             f"mismatch of single string units does not reach the trim window here.", "",
