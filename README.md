@@ -146,4 +146,4 @@ Note the model's limits. Its two poles follow the buffer's small-signal response
 
 ## Records through the model
 
-`make records` runs the long records that CI can't afford, through the model, and writes doc/records.md with the command and commit of every run. The bench records_draw takes one mismatch draw, runs the model bench's block runs with that draw's mismatch (the extracted ladder and the reference chain with the output buffer), fits the model, trims it by the production rule of toprung/trim.py, and prints DNL, INL, the full-scale error at 27 C and the drift from -40 to 125 C. scripts/records.py runs it over 500 draws at tt and 100 at each other corner, and the bench records_temperature over the five corners without mismatch, where the model and the transistors are both trimmed and swept from -40 to 125 C in 5 C steps. On commit abb3742 every draw was within every limit (largest DNL 0.263 LSB and INL 0.137 LSB, both at tt), and the model's full scale stayed within 0.26% of the transistors' over the whole temperature range. The first records, on commit ea7b0ad, found one draw whose output buffer could not source 100 uA beyond the rated load, which led to the larger pull-up current of out_amp (doc/design-notes.md, Output buffer).
+`make records` runs the long records that CI can't afford, through the model, and writes doc/records.md with the command and commit of every run. The bench records_draw takes one mismatch draw, runs the model bench's block runs with that draw's mismatch (the extracted ladder and the reference chain with the output buffer), fits the model, trims it by the two-point production rule of toprung/trim.py, and prints DNL, INL, TUE and the full-scale error at 27 C and the drift from -40 to 125 C. scripts/records.py runs it over 500 draws at tt and 100 at each other corner, and the bench records_temperature over the five corners without mismatch, where the model and the transistors are both trimmed and swept from -40 to 125 C in 5 C steps. On commit d3b378c, with the two-point trim, 899 of 900 draws were within every limit (largest DNL 0.183 LSB and INL 0.095 LSB, both at tt, and TUE at 27 C at most 0.87 LSB at ss_hot); the trim refused one draw at tt whose untrimmed intercept of about -21.8 mV lay beyond the offset trim's reach. The model's full scale stayed within 0.14% of the transistors' over the whole temperature range, and the model and the transistors chose the same gain code at every corner. The first records, on commit ea7b0ad, found one draw whose output buffer could not source 100 uA beyond the rated load, which led to the larger pull-up current of out_amp (doc/design-notes.md, Output buffer).

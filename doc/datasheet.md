@@ -205,17 +205,17 @@ Note that the trim takes the error of your tester's reading one for one into FS,
 
 ## Yield over mismatch (model)
 
-The sign-off runs 30 mismatch draws a corner through the transistors. For the spread of a larger population, the records in [records.md](records.md) fit the Verilog-A model to each mismatch draw's block runs (the extracted ladder and the reference chain with the output buffer), trim the model by the production rule, and judge it against the limits of the electrical characteristics. These figures come from the model, not from the transistors, and were made by `make records` on commit abb3742, before the offset trim and the 0.6 V range existed, so the model was trimmed in gain alone and they give no TUE. The records have not been made again with the two-point trim (signoff/pending).
+The sign-off runs 30 mismatch draws a corner through the transistors. For the spread of a larger population, the records in [records.md](records.md) fit the Verilog-A model to each mismatch draw's block runs (the extracted ladder and the reference chain with the output buffer), trim the model by the production rule, the offset and then the gain, and judge it against the limits of the electrical characteristics. These figures come from the model, not from the transistors, and were made by `make records` on commit d3b378c. TUE is read at 27 C and the corner's supply.
 
-| Corner | Draws | Largest abs(DNL), LSB | Largest abs(INL), LSB | Full-scale error after trim, % | Full-scale drift, % | Within every limit |
-|---|---|---|---|---|---|---|
-| tt | 500 | 0.263 | 0.137 | -0.255 to 0.242 | 0.238 to 1.188 | 500 |
-| ss_cold | 100 | 0.143 | 0.077 | -0.327 to 0.174 | 0.372 to 0.983 | 100 |
-| ss_hot | 100 | 0.152 | 0.080 | -0.329 to 0.172 | 0.375 to 1.029 | 100 |
-| ff_cold | 100 | 0.149 | 0.079 | -0.178 to 0.282 | -0.491 to 1.046 | 100 |
-| ff_hot | 100 | 0.154 | 0.081 | -0.181 to 0.285 | -0.484 to 1.042 | 100 |
+| Corner | Draws | Largest abs(DNL), LSB | Largest abs(INL), LSB | Full-scale error after trim, % | Full-scale drift, % | Largest TUE, LSB | Within every limit |
+|---|---|---|---|---|---|---|---|
+| tt | 500 | 0.183 | 0.095 | -0.249 to 0.243 | 0.364 to 1.164 | 0.68 | 499 |
+| ss_cold | 100 | 0.163 | 0.085 | -0.338 to 0.184 | 0.386 to 1.000 | 0.86 | 100 |
+| ss_hot | 100 | 0.172 | 0.087 | -0.341 to 0.181 | 0.376 to 1.041 | 0.87 | 100 |
+| ff_cold | 100 | 0.158 | 0.084 | -0.178 to 0.294 | 0.331 to 1.049 | 0.75 | 100 |
+| ff_hot | 100 | 0.175 | 0.088 | -0.179 to 0.291 | 0.329 to 1.047 | 0.74 | 100 |
 
-Every draw was monotonic and accepted by the trim. The same records show that the model's full scale stays within 0.26% of the transistors' from -40 to 125 C at every corner, against the 0.5% that the model row asks at the corner alone. In the first records (commit ea7b0ad) one draw at ff could not source the 100 uA beyond the rated load with which the model's output resistance is fitted, which led to the larger pull-up current of the output buffer.
+Every accepted draw was monotonic. The trim refused one draw at tt, whose untrimmed intercept of about -21.8 mV lay beyond the reach of the offset trim, so that draw counts as outside every limit. In the first records (commit ea7b0ad) one draw at ff could not source the 100 uA beyond the rated load with which the model's output resistance is fitted, which led to the larger pull-up current of the output buffer.
 
 ## Power-down
 
