@@ -24,7 +24,7 @@ The time of its spec group's runs, from their folders (first to last file writte
 | psrr | 5 | 17 | 26 | 1 |
 | power | 1 | 24 | 24 | 0 |
 
-The run is 3.3 times over the 200 CPU minutes and 3.7 times over the 30 minutes of the architecture, and stays in signoff/pending as run_time. Linearity is still most of it. The 0.6 V range doubled the function and settling transients, and the offset search and its two crossings of the range added to every bench that trims.
+The run is 3.3 times over the 200 CPU minutes and 3.7 times over the 30 minutes of the architecture, and stays in signoff/pending as run_time. At 666 CPU minutes a two-core CI machine would need about 5.5 hours, far past its 120 minutes, so this sign-off cannot land there as it stands. signoff does not record the CPU time of each run, so the table gives each bench's wall time with eight runs sharing eight cores, and the CPU seconds of each bench alone are the single runs below. Linearity is still most of it. The 0.6 V range doubled the function and settling transients, and the offset search and its two crossings of the range added to every bench that trims.
 
 In the 50 mismatch draws that the trim bench and the other benches share (samples 1 to 10 at each corner), the quick search chose the trim bench's offset code every time and its gain code 46 times. In draws 1 and 2 at ss_cold and ss_hot (the same draws at 27 C) it chose one gain code higher, 39 for 38 and 44 for 43. Operating points at 1.8 V and 27 C, on copies of the linearity decks of ss_cold samples 1 and 2 after their trim search, settle the question. In draw 1 code 38 reads -2.868 mV and code 39 +3.049 mV from the target, so 38 is right and the quick search erred. In draw 2 code 43 reads -3.099 mV and code 44 +2.956 mV, so 44 is right and the trim bench's own staircase, 0.5 us a gain code, erred. With 3 us for the two readings of the bracketing gain pair the quick search chose 38 and 44 (ngspice alone, 12.4 s against 12.6 s of CPU for the search), and it kept the codes of tt sample 1, ss_hot sample 1 and ff_cold sample 1 unchanged or right. Both readings thus lie within about 0.2 mV of the settled output at ss, which decides near ties wrongly (doc/design-notes.md, Trim search).
 
