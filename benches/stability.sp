@@ -48,8 +48,8 @@ foreach trim 0 31 63
     let level = $corner_vdd * (floor($trim / 2^$bit) - 2 * floor($trim / 2^($bit + 1)))
     alter vt$bit dc = $&level
   end
-  * The output loop is taken at code 8, the lowest code the linearity rows judge, in place of code 0,
-  * because with a negative offset OUT rests on VSS at code 0 and no loop exists there (ff_cold).
+  * The output loop is taken at codes 8, 85 and 255. Code 0, where since the offset trim the loop is
+  * closed with less margin, is not run.
   foreach code 0 8 85 255
     alter vcode dc = $code
     * passes 1 and 2 inject at the reference buffer, 3 and 4 at the output buffer

@@ -45,7 +45,7 @@ The figures below come from the whole sign-off run of `.ci/run` on a fresh clone
 | Settling 0 to 255 in the 0.6 V range (own row) | at most 400 ns | 293 ns | ss_hot (211 at tt) | met at every corner |
 | Power at code 255 | at most 2 mW | 0.908 mW | tt | met |
 | Reference loop phase margin | at least 45 deg | 57.8 deg | ff_cold (60.5 at tt) | met at every corner |
-| Output loop phase margin | at least 45 deg | 63.0 deg | ff_cold (72.5 at tt) | met at every corner |
+| Output loop phase margin, ladder codes 8, 85 and 255 | at least 45 deg | 63.0 deg | ff_cold (72.5 at tt) | met at every corner at these codes; ladder code 0 has a lower margin, which the stability bench does not run |
 | Output loop margin in the 0.6 V range (own row) | at least 45 deg | 65.3 deg | ff_cold (74.6 at tt) | met at every corner |
 | Start-up from supply ramp and power-down release | at most 50 us | 11.2 us | tt | met at every corner |
 | Model full-scale agreement | within ±0.5% | -0.012% | ff_cold | met at every corner |
@@ -65,7 +65,7 @@ The figures below come from the whole sign-off run of `.ci/run` on a fresh clone
 | VREF excursion on code edges | at most 60 mV | 100.5 mV | ss_cold (63.0 at tt) | missed, pending |
 | VREF recovery to 0.25 LSB | at most 150 ns | 199 ns | ss_hot (149 at tt) | missed, pending |
 | Reference loop margin | at least 60 deg | 57.8 deg | ff_cold | missed, pending |
-| Output loop margin, both ranges | at least 60 deg | 63.0 deg, 65.3 in the 0.6 V range | ff_cold | met |
+| Output loop margin, both ranges | at least 60 deg | 63.0 deg, 65.3 in the 0.6 V range | ff_cold | met at ladder codes 8 to 255; missed at ladder code 0 at ff_cold, pending |
 | Offset trim range at codes 0 and 31 | -27 and +27 mV or beyond | -21.8 and +20.5 mV | ff_cold (-27.4 and +25.8 at ss_hot) | missed, pending |
 | Largest offset trim step | at most 1.8 mV | 1.73 mV | ss_hot | met |
 | Drift of the offset correction, 27 C to the corner | at most 2.34 mV | 1.65 mV | ss_hot | met |
