@@ -147,7 +147,7 @@ The results below come from single bench runs with ``signoff sim signoff/toprung
      - serious
      - Lead capacitor in out_gain across the top feedback arm; both injections at the out_amp output; loop recompensated.
      - stability at every corner; out_amp_loop at every corner and at ff, 1.62 V, 125 C.
-     - Output loop 70.2 deg at tt, 68.6 at ss_cold, 76.4 at ss_hot, 59.6 at ff_cold and 66.2 at ff_hot, reference loop 57.7 to 61.2 deg (stability, whole run of commit 9b60603, extracted ladder). The 60 deg target is missed at ff_cold by both loops, and by the reference loop at ff_hot; three recorded attempts on the output loop, the kept rise of out_amp's pull-up current (56.6 to 59.6 deg at ff_cold) and one kept change on the reference loop are in doc/design-notes.md. The output loop is taken at ladder codes 8, 85 and 255; since the offset trim, code 0 has a closed loop with less margin, above the 45 deg limit, and the stability bench does not run it.
+     - Output loop 70.2 deg at tt, 68.6 at ss_cold, 76.4 at ss_hot, 59.6 at ff_cold and 66.2 at ff_hot, reference loop 57.7 to 61.2 deg (stability, whole run of commit 9b60603, extracted ladder). The 60 deg target is missed at ff_cold by both loops, and by the reference loop at ff_hot; three recorded attempts on the output loop, the kept rise of out_amp's pull-up current (56.6 to 59.6 deg at ff_cold) and one kept change on the reference loop are in doc/design-notes.md. The output loop is taken at ladder codes 8, 85 and 255; since the offset trim, code 0 has a closed loop with less margin, reported above the 45 deg limit; the stability bench does not run it.
    * - 17
      - The PTAT step of the unequal pair does not reach VCORE.
      - serious

@@ -29,7 +29,7 @@ The [datasheet](doc/datasheet.md) gives the ratings, the characteristics over th
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on a fresh clone of commit f7e89cd (doc/runs.md, Sixth round), with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, the offset and then the gain, and then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255. The rows of the 0.6 V range and the offset trim are the project's own. Every row passed, and the run ended with SIGNOFF OPEN, because the goals that failed all stand in signoff/pending.
+The figures below come from the whole sign-off run of `.ci/run` on a fresh clone of commit f7e89cd (doc/runs.md, Sixth round), with every block in transistors and the R-2R ladder extracted from its layout. Rows with samples carry the kit's mismatch, 30 draws a corner for linearity and 10 for the trim. Each bench trims the part at 1.8 V and 27 C first, the offset and then the gain, and then moves to its corner. Full scale is 256 V(255)/255, so an output offset counts as full-scale error, and linearity uses the line through codes 8 and 255. The rows of the 0.6 V range and the offset trim are the project's own. Every row passed, and the run ended with SIGNOFF OPEN, because the goals that failed all stand in signoff/pending. The whole run of commit 277f23d, which changes only documents, a bench comment and the pending list, read every figure of the two tables below again to the digits given (doc/runs.md, Sixth round).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

@@ -28,6 +28,28 @@ The run is 3.3 times over the 200 CPU minutes and 3.7 times over the 30 minutes 
 
 In the 50 mismatch draws that the trim bench and the other benches share (samples 1 to 10 at each corner), the quick search chose the trim bench's offset code every time and its gain code 46 times. In draws 1 and 2 at ss_cold and ss_hot (the same draws at 27 C) it chose one gain code higher, 39 for 38 and 44 for 43. Operating points at 1.8 V and 27 C, on copies of the linearity decks of ss_cold samples 1 and 2 after their trim search, settle the question. In draw 1 code 38 reads -2.868 mV and code 39 +3.049 mV from the target, so 38 is right and the quick search erred. In draw 2 code 43 reads -3.099 mV and code 44 +2.956 mV, so 44 is right and the trim bench's own staircase, 0.5 us a gain code, erred. With 3 us for the two readings of the bracketing gain pair the quick search chose 38 and 44 (ngspice alone, 12.4 s against 12.6 s of CPU for the search), and it kept the codes of tt sample 1, ss_hot sample 1 and ff_cold sample 1 unchanged or right. Both readings thus lie within about 0.2 mV of the settled output at ss, which decides near ties wrongly (doc/design-notes.md, Trim search).
 
+### Whole run of commit 277f23d
+
+`.ci/run` was started at 05:04 UTC on a fresh clone of commit 277f23d with an empty HOME, on this project's 8-core machine, with nothing else of this project's running. Against commit f7e89cd it changes only documents, one comment of the stability bench and a row of signoff/pending. It exited with 0 after 82 minutes wall and 569 CPU minutes (564 user, 5 system). The tests passed (426), `signoff run signoff/r2r_ladder.toml` ended with SIGNOFF PASS, and `signoff run signoff/toprung.toml` with SIGNOFF OPEN: the spec group passed all 21 items in 4,127 s, the faults group caught all four planted faults in 675 s, and the same seven goals as in the run of commit f7e89cd failed, each on the pending list. Every figure of the spec group and the goals read as in that run to the digits quoted in README.md.
+
+The time of its spec group's runs, from their folders (first to last file written). Each ngspice run has one thread, and at most eight ran on the eight cores with nothing else beside them, so each run's wall time stands close to its CPU time; the runs add up to 514 minutes of the run's 569 CPU minutes, and the rest went outside the spec group's ngspice runs (the tests, the ladder's sign-off, the planted faults and the post scripts, which were not timed one by one).
+
+| Bench | Runs | Median run (s) | Longest run (s) | Time of all runs (min) |
+|---|---|---|---|---|
+| linearity | 150 | 159 | 268 | 422 |
+| trim | 50 | 44 | 61 | 37 |
+| stability | 5 | 119 | 469 | 16 |
+| settling | 5 | 146 | 152 | 12 |
+| drift | 3 | 172 | 201 | 8 |
+| function | 5 | 91 | 109 | 7 |
+| model | 5 | 49 | 80 | 5 |
+| startup | 5 | 51 | 59 | 4 |
+| out_amp_offset | 5 | 9 | 54 | 1 |
+| psrr | 5 | 12 | 22 | 1 |
+| power | 1 | 16 | 16 | 0 |
+
+The run is 2.8 times over the 200 CPU minutes and 2.7 times over the 30 minutes of the architecture. At 569 CPU minutes a two-core CI machine would need about 4.7 hours, far past its 120 minutes, so the sign-off still cannot land there; it stays in signoff/pending as run_time. The wall times are lower than in the run of commit f7e89cd, which shared the machine for its first 38 minutes; the circuit and benches are the same.
+
 ### Single runs
 
 Single bench runs with `signoff sim` at tt, no mismatch, the extracted ladder, on commit c009c52, CPU seconds of the whole command. They ran beside the whole run of commit 44745f1 (doc/runs.md, Fifth round) and up to two other simulations, on a machine loaded to about 10 runs on 8 cores, so each figure is high against the same run alone.
